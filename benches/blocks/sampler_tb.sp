@@ -1,0 +1,142 @@
+* Sampler block testbench
+.include ../../spice/sampler.spice
+.include ../../spice/phase_driver.spice
+.options method=gear reltol=1e-4
+
+Vdd vdd 0 {vdd}
+
+* Phases at 100 kHz, 200 ns apart, behind 1 kohm, normal mode
+* phi1 starts high, so the operating point finds x held at AGND.
+Vphi1 phi1_src 0 pulse({vdd} 0 5u 2n 2n 5.196u 10u)
+Vphi2 phi2_src 0 pulse(0 {vdd} 5.2u 2n 2n 4.8u 10u)
+Rphi1 phi1_src phi1 1k
+Rphi2 phi2_src phi2 1k
+Xdriver phi1 phi2 0 0 s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b cmp_clk vdd 0 phase_driver
+Cs5 s5 0 5f
+Cs5b s5b 0 5f
+
+* AGND and the input behind 1 kohm
+* One level a cycle, set 1 us into the hold before: 50%, 15%, 85%, 15%, 50%, 50%.
+Vagnd agnd_src 0 {vdd/2}
+Ragnd agnd_src agnd 1k
+Vin vin_src 0 pwl(0 {0.5*vdd} 6u {0.5*vdd} 6.01u {0.15*vdd} 16u {0.15*vdd} 16.01u {0.85*vdd}
++ 26u {0.85*vdd} 26.01u {0.15*vdd} 36u {0.15*vdd} 36.01u {0.5*vdd})
+Rin vin_src vin 1k
+
+* OTA stand-in, only in this testbench
+* A transconductor of 50 uS into 100 Mohm (gain 5000, 4 MHz into 2 pF) with 60 fF at its
+* input, in place of ota_core. A transmission gate on s5 parks its output at AGND through
+* track, as S5 parks the real output near its trip point. The 10 Gohm at its input gives x a
+* DC level for the operating point.
+Cinput x 0 60f
+Rinput x agnd 10g
+Gota 0 out agnd x 50u
+Rota out agnd 100meg
+Cload out 0 2p
+XPARKN out s5 agnd 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPARKP out s5b agnd vdd sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+Xsampler vin agnd p x out s1 s1b s2 s2b s3 s3b s4 s4b vdd 0 sampler
+
+* Feedback factor and Cx in the hold state
+* One copy is driven at p to give Cs / (Cs + Cx), the other is driven with 1 uA at x to give
+* Cs + Cx; x takes its DC level from AGND through 1 Gohm.
+Vbeta_p pb 0 dc {vdd/2} ac 1
+Cbeta_x xb 0 60f
+Rbeta_x xb agnd_src 1g
+Xbeta agnd_src agnd_src pb xb agnd_src 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 sampler
+Vtotal_p pt 0 dc {vdd/2}
+Ctotal_x xt 0 60f
+Rtotal_x xt agnd_src 1g
+Itotal 0 xt dc 0 ac 1u
+Xtotal agnd_src agnd_src pt xt agnd_src 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 sampler
+
+* On-resistance of S1, S2 and S3, 1 mV across each closed switch
+Vron_level level 0 {vdd/2}
+Vron_s1 level vin_r1 0
+Eron_s1 p_r1 0 level 0 1
+Vdrop_s1 p_r1 p_r1s -1m
+Xron_s1 vin_r1 agnd_src p_r1s xr1 agnd_src vdd 0 vdd 0 0 vdd 0 vdd vdd 0 sampler
+Cron_x1 xr1 0 60f
+Rron_x1 xr1 agnd_src 1g
+Vron_s3 level out_r3 0
+Eron_s3 p_r3 0 level 0 1
+Vdrop_s3 p_r3 p_r3s -1m
+Xron_s3 agnd_src agnd_src p_r3s xr3 out_r3 0 vdd 0 vdd vdd 0 0 vdd vdd 0 sampler
+Cron_x3 xr3 0 60f
+Rron_x3 xr3 agnd_src 1g
+Vron_s2 agnd_r2 0 {vdd/2}
+Vdrop_s2 xr2 agnd_r2 1m
+Xron_s2 agnd_src agnd_r2 pr2 xr2 agnd_src 0 vdd vdd 0 0 vdd 0 vdd vdd 0 sampler
+Rron_p2 pr2 agnd_src 1g
+
+.control
+tran 2n 60u
+let supply = v(vdd)[0]
+let sweep_low = 0.15 * supply
+let sweep_high = 0.85 * supply
+set sweep_low = "$&sweep_low"
+set sweep_high = "$&sweep_high"
+
+* Voltage on Cs just before phi1 falls, against the source's vin - agnd
+let across = v(p) - v(x)
+let source = v(vin_src) - v(agnd_src)
+meas tran across_85 find across at=25.0u
+meas tran across_15 find across at=35.0u
+meas tran across_50 find across at=45.0u
+meas tran source_85 find source at=25.0u
+meas tran source_15 find source at=35.0u
+meas tran source_50 find source at=45.0u
+let settle_85 = abs(across_85 - source_85) / (0.70 * supply)
+let settle_15 = abs(across_15 - source_15) / (0.70 * supply)
+let settle_50 = abs(across_50 - source_50) / (0.35 * supply)
+print settle_15 settle_50 settle_85
+
+* Held output 100 ns before phi2 falls, against the level that was tracked
+* The last cycle tracks AGND after AGND, so its error is the pedestal alone.
+meas tran held_85 find v(out) at=29.9u
+meas tran held_15 find v(out) at=39.9u
+meas tran held_50 find v(out) at=49.9u
+meas tran held_last find v(out) at=59.9u
+meas tran level_85 find v(vin_src) at=25.0u
+meas tran level_15 find v(vin_src) at=35.0u
+meas tran level_50 find v(vin_src) at=45.0u
+meas tran level_last find v(vin_src) at=55.0u
+let held_error_15_mv = (held_15 - level_15) * 1e3
+let held_error_50_mv = (held_50 - level_50) * 1e3
+let held_error_85_mv = (held_85 - level_85) * 1e3
+let pedestal_mv = (held_last - level_last) * 1e3
+print held_error_15_mv held_error_50_mv held_error_85_mv pedestal_mv
+
+* Charge left on x as S2 opens, p held through S1
+meas tran x_before find v(x) at=54.999u
+meas tran x_after find v(x) at=55.006u
+meas tran p_before find v(p) at=54.999u
+meas tran p_after find v(p) at=55.006u
+let step_x = x_after - x_before
+let step_p = p_after - p_before
+set step_x = "$&step_x"
+set step_p = "$&step_p"
+
+* Feedback factor and Cx
+ac lin 1 1meg 1meg
+let beta = mag(v(xb)) / mag(v(pb))
+let c_total = 1u / (2 * pi * 1meg * mag(v(xt)))
+let cx_ff = (1 - beta) * c_total * 1e15
+let cs_pf = beta * c_total * 1e12
+print beta cx_ff cs_pf
+let charge_x_fc = (cs_pf * 1e3 * ($step_x - $step_p) + cx_ff * $step_x)
+let pedestal_charge_mv = -charge_x_fc / cs_pf
+print charge_x_fc pedestal_charge_mv
+
+* On-resistance over 15% to 85% of the supply
+dc vron_level $sweep_low $sweep_high 5m
+let ron_s1 = 1m / abs(i(vron_s1))
+let ron_s3 = 1m / abs(i(vron_s3))
+let ron_s1_max_kohm = vecmax(ron_s1) / 1e3
+let ron_s3_max_kohm = vecmax(ron_s3) / 1e3
+let ron_s2_kohm = 1m / abs(i(vdrop_s2)[0]) / 1e3
+print ron_s1_max_kohm ron_s3_max_kohm ron_s2_kohm
+.endc
+
+.end

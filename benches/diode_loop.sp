@@ -1,0 +1,87 @@
+Kettle-Trim diode_loop: super-diode loop gain broken at node b
+.include $ROOT/spice/sampler.spice
+.include $ROOT/spice/phase_driver.spice
+.include $ROOT/spice/strongarm.spice
+
+* supplies and references
+vdd vdd 0 {vdd}
+vmid mid 0 {vdd/2}
+ragnd mid agnd 1k
+rvin mid vin 1k
+
+* hold phase, normal mode
+vphi1 phi1_src 0 0
+rphi1 phi1_src phi1 1k
+vphi2 phi2_src 0 {vdd}
+rphi2 phi2_src phi2 1k
+rcal 0 cal 1k
+rcalint 0 cal_int 1k
+
+* the stage in hold at the least load, its OTA built from the leaf blocks so b can be opened
+Xclock phi1 phi2 cal cal_int s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b cmp_clk vdd 0 phase_driver
+Xsample vin agnd p x vout s1 s1b s2 s2b s3 s3b s4 s4b vdd 0 sampler
+Xpair x agnd a z vdd 0 input_pair
+Xdiode a z b bo agnd vdd 0 super_diode
+Xout z ota s5 s5b vdd 0 output_stage
+Xtrim z a agnd 0 0 0 0 0 0 0 vdd 0 trim_dac
+Xcmp vout agnd cmp_clk decision vdd 0 strongarm
+cload vout 0 1p
+
+* X takes its DC point through 10 Gohm from a slow bench servo that holds vout at AGND
+eservo servo_raw 0 vout agnd 1000
+rservo servo_raw servo 1
+cservo servo 0 1
+rdc servo x 10g
+
+* Middlebrook probes at b and at vout
+vdiode bo b dc 0 ac 0
+idiode 0 b dc 0 ac 0
+vhold ota vout dc 0 ac 0
+ihold 0 vout dc 0 ac 0
+
+.control
+op
+
+* super-diode loop
+alter vdiode acmag = 1
+ac dec 40 1k 10g
+let tv = -v(bo)/v(b)
+set tvplot = $curplot
+alter vdiode acmag = 0
+alter idiode acmag = 1
+ac dec 40 1k 10g
+let ti = -i(vdiode)/(i(vdiode) + 1)
+let tvv = {$tvplot}.tv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*unwrap(cphase(t))
+let tph = tph - 360*floor((tph[0] + 180)/360)
+meas ac diode_fc when tdb=0
+meas ac diode_phase find tph at=diode_fc
+let pm_deg = 180 + diode_phase
+set pm_deg = $&pm_deg
+set diode_fc = $&diode_fc
+alter idiode acmag = 0
+
+* hold loop at 1 pF
+alter vhold acmag = 1
+ac dec 40 1k 10g
+let tv = -v(ota)/v(vout)
+set tvplot = $curplot
+alter vhold acmag = 0
+alter ihold acmag = 1
+ac dec 40 1k 10g
+let ti = -i(vhold)/(i(vhold) + 1)
+let tvv = {$tvplot}.tv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let tdb = db(t)
+meas ac hold_fc when tdb=0
+
+let diode_fc = $diode_fc
+let diode_fc_mhz = diode_fc/1e6
+let hold_fc_mhz = hold_fc/1e6
+let fc_ratio = diode_fc/hold_fc
+echo "pm_deg = $pm_deg"
+print diode_fc_mhz hold_fc_mhz fc_ratio
+.endc
+.end

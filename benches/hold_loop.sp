@@ -1,0 +1,122 @@
+Kettle-Trim hold_loop: hold-phase loop gain broken at vout
+.include $ROOT/spice/ota_core.spice
+.include $ROOT/spice/sampler.spice
+.include $ROOT/spice/phase_driver.spice
+.include $ROOT/spice/strongarm.spice
+.param cload=2p
+
+* supplies and references
+vdd vdd 0 {vdd}
+vmid mid 0 {vdd/2}
+ragnd mid agnd 1k
+rvin mid vin 1k
+
+* hold phase, normal mode, held by the phase driver
+vphi1 phi1_src 0 0
+rphi1 phi1_src phi1 1k
+vphi2 phi2_src 0 {vdd}
+rphi2 phi2_src phi2 1k
+rcal 0 cal 1k
+rcalint 0 cal_int 1k
+
+* trim code from static sources
+vsign sign 0 0
+vmag mag 0 0
+
+* the stage, with the OTA output brought out for the probe
+Xclock phi1 phi2 cal cal_int s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b cmp_clk vdd 0 phase_driver
+Xsample vin agnd p x vout s1 s1b s2 s2b s3 s3b s4 s4b vdd 0 sampler
+Xota x agnd agnd ota s5 s5b sign mag mag mag mag mag 0 vdd 0 ota_core
+Xcmp vout agnd cmp_clk decision vdd 0 strongarm
+cload vout 0 {cload}
+
+* X takes its DC point through 10 Gohm from a slow bench servo that holds vout at AGND
+* Off-switch leakage into X reaches tens of pA at fast_hot, so a plain resistor from vout
+* would leave the output at a rail. The servo's pole at 0.16 Hz keeps it out of the loop above 1 kHz.
+eservo servo_raw 0 vout agnd 1000
+rservo servo_raw servo 1
+cservo servo 0 1
+rdc servo x 10g
+
+* Middlebrook probe between the OTA output and its loads
+vprobe ota vout dc 0 ac 0
+iprobe 0 vout dc 0 ac 0
+
+.control
+op
+let supply = v(vdd)
+set vhigh = $&supply
+
+* code 0, then +31 and -31
+
+op
+alter vprobe acmag = 1
+alter iprobe acmag = 0
+ac dec 40 1k 1g
+let tv = -v(ota)/v(vout)
+set tvplot = $curplot
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 40 1k 1g
+let ti = -i(vprobe)/(i(vprobe) + 1)
+let tvv = {$tvplot}.tv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*unwrap(cphase(t))
+let tph = tph - 360*floor((tph[0] + 180)/360)
+meas ac fc_0 when tdb=0
+meas ac phase_0 find tph at=fc_0
+let pm_deg = 180 + phase_0
+set pm_deg = $&pm_deg
+let crossover_mhz = fc_0/1e6
+set crossover_mhz = $&crossover_mhz
+
+alter vsign dc = $vhigh
+alter vmag dc = $vhigh
+op
+alter vprobe acmag = 1
+alter iprobe acmag = 0
+ac dec 40 1k 1g
+let tv = -v(ota)/v(vout)
+set tvplot = $curplot
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 40 1k 1g
+let ti = -i(vprobe)/(i(vprobe) + 1)
+let tvv = {$tvplot}.tv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*unwrap(cphase(t))
+let tph = tph - 360*floor((tph[0] + 180)/360)
+meas ac fc_p31 when tdb=0
+meas ac phase_p31 find tph at=fc_p31
+let pm_plus31_deg = 180 + phase_p31
+set pm_plus31_deg = $&pm_plus31_deg
+
+alter vsign dc = 0
+op
+alter vprobe acmag = 1
+alter iprobe acmag = 0
+ac dec 40 1k 1g
+let tv = -v(ota)/v(vout)
+set tvplot = $curplot
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 40 1k 1g
+let ti = -i(vprobe)/(i(vprobe) + 1)
+let tvv = {$tvplot}.tv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*unwrap(cphase(t))
+let tph = tph - 360*floor((tph[0] + 180)/360)
+meas ac fc_m31 when tdb=0
+meas ac phase_m31 find tph at=fc_m31
+let pm_minus31_deg = 180 + phase_m31
+set pm_minus31_deg = $&pm_minus31_deg
+
+echo "pm_deg = $pm_deg"
+echo "pm_plus31_deg = $pm_plus31_deg"
+echo "pm_minus31_deg = $pm_minus31_deg"
+echo "crossover_mhz = $crossover_mhz"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Kettle-Trim design scripts: sizing tables, measurements and the behavioural model."""

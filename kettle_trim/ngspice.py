@@ -1,0 +1,96 @@
+"""Run ngspice decks on SG13G2 outside signoff, one thread and one folder a run."""
+
+import os
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "kettle_trim.limits.toml"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = PDK / "libs.tech" / "ngspice" / "models"
+OSDI = PDK / "libs.tech" / "ngspice" / "osdi"
+CELLS = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+_CORNER_SECTIONS = {
+    "res": {"typ": "res_typ", "wcs": "res_wcs", "bcs": "res_bcs"},
+    "cap": {"typ": "cap_typ", "wcs": "cap_wcs", "bcs": "cap_bcs"},
+}
+
+
+def corners():
+    """Return the locked corners by name, as dictionaries."""
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def header(corner, mismatch=False):
+    """Return the model, temperature and supply lines for one corner."""
+    suffix = "_mismatch" if mismatch else ""
+    res = corner.get("res", "typ")
+    cap = corner.get("cap", "typ")
+    return "\n".join([
+        f".lib {MODELS}/cornerMOSlv.lib mos_{corner['process']}{suffix}",
+        f".lib {MODELS}/cornerRES.lib {_CORNER_SECTIONS['res'][res]}{suffix}",
+        f".lib {MODELS}/cornerCAP.lib {_CORNER_SECTIONS['cap'][cap]}{suffix}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+        ".options method=gear reltol=1e-4",
+    ])
+
+
+def spiceinit():
+    """Return the start-up file: one thread and the kit's compiled models."""
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for model in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        lines.append(f"osdi {OSDI / model}")
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, folder, timeout=600):
+    """Write a deck into its own folder, run ngspice there and return its log.
+
+    A non-zero exit, a time-out or an error line in the log raises RuntimeError.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "run.sp").write_text(deck)
+    env = dict(os.environ, HOME=str(folder))
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise RuntimeError(f"ngspice timed out in {folder}") from error
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    failed = result.returncode != 0 or any(
+        line.lower().startswith(("error", "fatal")) for line in log.splitlines())
+    if failed:
+        raise RuntimeError(f"ngspice failed in {folder}, see run.log")
+    return log
+
+
+def mos(name, kind, drain, gate, source, w_um, l_um, bulk=None, diffusion_um=0.34):
+    """Return one single-finger sg13_lv instance with its junction areas and perimeters."""
+    area = w_um * diffusion_um
+    perimeter = 2 * (w_um + diffusion_um)
+    return (f"{name} {drain} {gate} {source} {bulk or source} sg13_lv_{kind} "
+            f"w={w_um:.6g}u l={l_um:.6g}u as={area:.6g}p ad={area:.6g}p "
+            f"ps={perimeter:.6g}u pd={perimeter:.6g}u")
+
+
+def figures(log):
+    """Collect 'name = number' lines of a log into a dictionary."""
+    values = {}
+    for line in log.splitlines():
+        name, sep, value = line.partition("=")
+        if not sep:
+            continue
+        name = name.strip()
+        try:
+            values[name] = float(value.split()[0])
+        except (ValueError, IndexError):
+            continue
+    return values
