@@ -1,49 +1,53 @@
-* Kettle-Trim phase driver
+* Phase driver
 
-* Logic gates at L = 0.13 um
+* Inverter, default size for logic
 .subckt phase_driver_inverter a y vdd vss wn=0.5u wp=1u
-XN y a vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)}
-XP y a vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)}
+XN y a vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ size set per instance
+XP y a vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ twice the NMOS, for even edges at 0.75 V
 .ends phase_driver_inverter
 
+* Two-input NAND
 .subckt phase_driver_nand a b y vdd vss
-XNA y a mid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNB mid b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPA y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPB y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNA y a mid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked, so twice the inverter
+XNB mid b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stacked, so twice the inverter
+XPA y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as the inverter
+XPB y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as the inverter
 .ends phase_driver_nand
 
+* Three-input NAND
 .subckt phase_driver_nand3 a b c y vdd vss
-XNA y a upper vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XNB upper b lower vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XNC lower c vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XPA y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPB y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPC y c vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNA y a upper vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ stack of three
+XNB upper b lower vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ stack of three
+XNC lower c vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ stack of three
+XPA y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as the inverter
+XPB y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as the inverter
+XPC y c vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as the inverter
 .ends phase_driver_nand3
 
+* Two-input NOR
 .subckt phase_driver_nor a b y vdd vss
-XNA y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNB y b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPA mid a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPB y b mid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNA y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as the inverter
+XNB y b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as the inverter
+XPA mid a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked, so twice the inverter
+XPB y b mid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked, so twice the inverter
 .ends phase_driver_nor
 
+* Three-input NOR
 .subckt phase_driver_nor3 a b c y vdd vss
-XNA y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNB y b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNC y c vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPA upper a vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XPB lower b upper vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XPC y c lower vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XNA y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as the inverter
+XNB y b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as the inverter
+XNC y c vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as the inverter
+XPA upper a vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ stack of three
+XPB lower b upper vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ stack of three
+XPC y c lower vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ stack of three
 .ends phase_driver_nor3
 
 * Delay stage
-* Long channels make the stage slow and nearly corner-independent, because the lv NMOS threshold
-* falls with length: four stages give about 9 ns at fast_hot and 13 ns at slow_cold.
+* Long channels make the stage slow and nearly independent of the corner, because the lv NMOS
+* threshold falls as the channel gets longer.
 .subckt phase_driver_delay a y vdd vss
-XN y a vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XP y a vdd vdd sg13_lv_pmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XN y a vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ four stages give 8 ns or more at every corner
+XP y a vdd vdd sg13_lv_pmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice the NMOS, for even edges
 .ends phase_driver_delay
 
 .subckt phase_driver phi1 phi2 cal cal_int s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b cmp_clk vdd vss
@@ -67,38 +71,40 @@ XNINTEG cal cal_int integ_b vdd vss phase_driver_nand
 XIINTEG integ_b integ vdd vss phase_driver_inverter
 XICAL cal cal_b vdd vss phase_driver_inverter
 
-* S1 on phi1d outside calibration
+* Drive S1 on phi1d outside calibration
 XNS1 phi1d cal_b s1_n vdd vss phase_driver_nand
 XIS1 s1_n s1_p vdd vss phase_driver_inverter
-XDS1 s1_n s1 vdd vss phase_driver_inverter wn=1u wp=2u
+XDS1 s1_n s1 vdd vss phase_driver_inverter wn=1u wp=2u $ 2 um2 of S1 NMOS gate
 XDS1B s1_p s1b vdd vss phase_driver_inverter wn=0.5u wp=1u
 
-* S2 on phi1e, and through integrate cycles
-* s2 and s2b come one inverter apart, which moves the pedestal by less than 0.05 mV.
+* Drive S2 on phi1e and through integrate cycles
+* s2b lags s2 by one inverter. A skew of 2 ns moves the pedestal by at most 0.14 mV.
 XNS2 phi1e integ s2_n vdd vss phase_driver_nor
 XIS2 s2_n s2_p vdd vss phase_driver_inverter
 XDS2 s2_n s2 vdd vss phase_driver_inverter wn=0.5u wp=1u
 XDS2B s2_p s2b vdd vss phase_driver_inverter wn=0.5u wp=1u
 
-* S3 on phi2 outside integrate cycles, once S5 is open
+* Drive S3 on phi2 outside integrate cycles, once S5 is open
 XNS3 phi2_buf integ_b s5b s3_n vdd vss phase_driver_nand3
 XIS3 s3_n s3_p vdd vss phase_driver_inverter
-XDS3 s3_n s3 vdd vss phase_driver_inverter wn=2u wp=4u
-XDS3B s3_p s3b vdd vss phase_driver_inverter wn=1u wp=2u
+XDS3 s3_n s3 vdd vss phase_driver_inverter wn=2u wp=4u $ 10 um2 of S3 NMOS gate
+XDS3B s3_p s3b vdd vss phase_driver_inverter wn=1u wp=2u $ 3 um2 of S3 PMOS gate
 
-* S4 in calibration, phi1 wide or all of an integrate cycle
-* It rises with phi1e and falls with phi1d, so cal_int falling after a phi1 edge leaves no gap.
+* Drive S4 in calibration, phi1 wide or all of an integrate cycle
+* It rises with phi1e and falls with phi1d, so cal_int falling just after phi1 rises leaves no gap.
 XNS4A phi1e phi1d cal_int s4_w vdd vss phase_driver_nor3
 XNS4B cal_b s4_w s4_p vdd vss phase_driver_nor
 XIS4 s4_p s4_n vdd vss phase_driver_inverter
 XDS4 s4_n s4 vdd vss phase_driver_inverter wn=0.5u wp=1u
 XDS4B s4_p s4b vdd vss phase_driver_inverter wn=0.5u wp=1u
 
-* S5 from phi1d to the rise of phi2, outside integrate cycles
-* Holding S5 through the gap keeps vout parked while S1 opening moves p and x. phi1d sets the
-* latch about 10 ns after phi1, once cal_int has settled, so S5 does not pulse at the start of
-* an integrate cycle, and every phi2 clears it.
-XNS5 phi1d integ_b park_set_b vdd vss phase_driver_nand
+* Drive S5 from phi1 until phi2 rises, outside integrate cycles
+* S5 stays closed through the gap after phi1, so vout stays parked while S1 opening moves p and
+* x. Two more delay stages after phi1d set the latch at least 12 ns after phi1 rises, once
+* cal_int has settled, so S5 does not pulse at the start of an integrate cycle. phi2 clears it.
+XD5 phi1d delay5 vdd vss phase_driver_delay
+XD6 delay5 phi1_late vdd vss phase_driver_delay
+XNS5 phi1_late integ_b park_set_b vdd vss phase_driver_nand
 XLS5A park_set_b park_b park vdd vss phase_driver_nand
 XLS5B phi2_b park park_b vdd vss phase_driver_nand
 XDS5 park_b s5 vdd vss phase_driver_inverter wn=0.5u wp=1u
@@ -106,7 +112,7 @@ XDS5B park s5b vdd vss phase_driver_inverter wn=0.5u wp=1u
 
 * Strobe the comparator on phi2 of integrate cycles
 XNCMP phi2_buf integ cmp_n vdd vss phase_driver_nand
-XDCMP cmp_n cmp_clk vdd vss phase_driver_inverter wn=1u wp=2u
+XDCMP cmp_n cmp_clk vdd vss phase_driver_inverter wn=1u wp=2u $ comparator clock input
 
 * Output wires, about 50 um each
 XCW1 s1 vss cparasitic c=5f

@@ -38,14 +38,17 @@ Xcmp agnd agnd cmp_clk decision vdd 0 strongarm
 
 .control
 tran 2n 80u
+
+* Set the thresholds
 let v50 = v(vdd)[0] / 2
 let v10 = v(vdd)[0] / 10
 let v90 = v(vdd)[0] * 0.9
-* Local delay phi1e to phi1d: S2 then S1 in normal mode, S2 then S4 in a reset cycle
+
+* Measure the local delay, S2 to S1 in normal mode and S2 to S4 in a reset cycle
 meas tran delay_s2_s1 trig v(s2) val=$&v50 fall=1 td=14.9u targ v(s1) val=$&v50 fall=1 td=14.9u
 meas tran delay_s2_s4 trig v(s2) val=$&v50 fall=1 td=24.9u targ v(s4) val=$&v50 fall=1 td=24.9u
 
-* S2 fully off before S1 and S4 start to open
+* Check that S2 is off before S1 and S4 start to open
 meas tran s2_off when v(s2)=$&v10 fall=1 td=14.9u
 meas tran s2b_off when v(s2b)=$&v90 rise=1 td=14.9u
 meas tran s1_opens when v(s1)=$&v90 fall=1 td=14.9u
@@ -55,7 +58,7 @@ meas tran s2b_off_reset when v(s2b)=$&v90 rise=1 td=24.9u
 meas tran s4_opens when v(s4)=$&v90 fall=1 td=24.9u
 meas tran s4b_opens when v(s4b)=$&v10 rise=1 td=24.9u
 
-* Non-overlap, phi1 into phi2 (normal cycle 1)
+* Time the switches from phi1 into phi2, cycle 1
 meas tran s1_off when v(s1)=$&v10 fall=1 td=14.9u
 meas tran s1b_off when v(s1b)=$&v90 rise=1 td=14.9u
 meas tran s5_off when v(s5)=$&v10 fall=1 td=14.9u
@@ -63,7 +66,7 @@ meas tran s5b_off when v(s5b)=$&v90 rise=1 td=14.9u
 meas tran s3_on when v(s3)=$&v10 rise=1 td=14.9u
 meas tran s3b_on when v(s3b)=$&v90 fall=1 td=14.9u
 
-* Non-overlap, phi2 into phi1 (cycle 1 into 2)
+* Time the switches from phi2 into phi1, cycle 1 into 2
 meas tran s3_off when v(s3)=$&v10 fall=1 td=19.9u
 meas tran s3b_off when v(s3b)=$&v90 rise=1 td=19.9u
 meas tran s2_on when v(s2)=$&v10 rise=1 td=19.9u
@@ -73,7 +76,7 @@ meas tran s4b_on when v(s4b)=$&v90 fall=1 td=19.9u
 meas tran s5_on when v(s5)=$&v10 rise=1 td=19.9u
 meas tran s5b_on when v(s5b)=$&v90 fall=1 td=19.9u
 
-* Edges, 10% to 90%
+* Measure the edges, 10% to 90%
 meas tran rise_s1 trig v(s1) val=$&v10 rise=1 td=10u targ v(s1) val=$&v90 rise=1 td=10u
 meas tran fall_s1 trig v(s1) val=$&v90 fall=1 td=10u targ v(s1) val=$&v10 fall=1 td=10u
 meas tran rise_s1b trig v(s1b) val=$&v10 rise=1 td=10u targ v(s1b) val=$&v90 rise=1 td=10u
@@ -97,7 +100,9 @@ meas tran fall_s5b trig v(s5b) val=$&v90 fall=1 td=10u targ v(s5b) val=$&v10 fal
 meas tran rise_cmp trig v(cmp_clk) val=$&v10 rise=1 td=30u targ v(cmp_clk) val=$&v90 rise=1 td=30u
 meas tran fall_cmp trig v(cmp_clk) val=$&v90 fall=1 td=30u targ v(cmp_clk) val=$&v10 fall=1 td=30u
 
-* Mode changes: no pulse on S5 or S1, no gap in S2 or S4
+* Look for a pulse on S5 or S1 and a gap in S2 or S4 at the mode changes
+meas tran integ_settled when v(xdriver.integ_b)=$&v50 fall=1 td=30.1u
+meas tran park_set_rises when v(xdriver.phi1_late)=$&v50 rise=1 td=30.1u
 meas tran peak_s5 max v(s5) from=30.19u to=31u
 meas tran peak_s1 max v(s1) from=20.19u to=21u
 meas tran low_s4 min v(s4) from=40.19u to=41u
@@ -106,7 +111,7 @@ meas tran low_s2_normal min v(s2) from=60.19u to=61u
 meas tran peak_cmp_idle max v(cmp_clk) from=0 to=30u
 meas tran low_cmp_integrate min v(cmp_clk) from=35.4u to=39.8u
 
-* Supply current of the driver, one cycle in each mode
+* Average the driver's supply current over one cycle in each mode
 meas tran current_normal avg i(Vdriver) from=10u to=20u
 meas tran current_reset avg i(Vdriver) from=40u to=50u
 meas tran current_integrate avg i(Vdriver) from=50u to=60u
@@ -122,7 +127,7 @@ let earliest_s4 = (s4_opens + s4b_opens - abs(s4_opens - s4b_opens)) / 2
 let order_s2_s4_ns = (earliest_s4 - latest_s2_reset) * 1e9
 print delay_s2_s1_ns delay_s2_s4_ns order_s2_s1_ns order_s2_s4_ns
 
-* Non-overlap: the later of each pair going off, the earlier of each pair coming on
+* Take the later gate of a switch going off and the earlier coming on
 let off_s1 = (s1_off + s1b_off + abs(s1_off - s1b_off)) / 2
 let off_s5 = (s5_off + s5b_off + abs(s5_off - s5b_off)) / 2
 let on_s3 = (s3_on + s3b_on - abs(s3_on - s3b_on)) / 2
@@ -172,7 +177,9 @@ let gap_s2_reset_mv = (supply - low_s2_reset) * 1e3
 let gap_s2_normal_mv = (supply - low_s2_normal) * 1e3
 let glitch_cmp_clk_mv = peak_cmp_idle * 1e3
 let gap_cmp_clk_mv = (supply - low_cmp_integrate) * 1e3
+let cal_int_slack_ns = (park_set_rises - integ_settled) * 1e9
 print glitch_s5_mv glitch_s1_mv gap_s4_mv gap_s2_reset_mv gap_s2_normal_mv glitch_cmp_clk_mv gap_cmp_clk_mv
+print cal_int_slack_ns
 
 let current_normal_na = -current_normal * 1e9
 let current_reset_na = -current_reset * 1e9

@@ -16,11 +16,13 @@ Cs5 s5 0 5f
 Cs5b s5b 0 5f
 
 * AGND and the input behind 1 kohm
-* One level a cycle, set 1 us into the hold before: 50%, 15%, 85%, 15%, 50%, 50%.
+* One level a cycle, set 1 us into the hold before: 50%, 15%, 85%, 15%, 50%, 50%, 15%, 57%.
+* At 57% of the supply S1 has its highest resistance at slow_cold.
 Vagnd agnd_src 0 {vdd/2}
 Ragnd agnd_src agnd 1k
 Vin vin_src 0 pwl(0 {0.5*vdd} 6u {0.5*vdd} 6.01u {0.15*vdd} 16u {0.15*vdd} 16.01u {0.85*vdd}
-+ 26u {0.85*vdd} 26.01u {0.15*vdd} 36u {0.15*vdd} 36.01u {0.5*vdd})
++ 26u {0.85*vdd} 26.01u {0.15*vdd} 36u {0.15*vdd} 36.01u {0.5*vdd} 56u {0.5*vdd} 56.01u {0.15*vdd}
++ 66u {0.15*vdd} 66.01u {0.57*vdd})
 Rin vin_src vin 1k
 
 * OTA stand-in, only in this testbench
@@ -38,7 +40,7 @@ XPARKP out s5b agnd vdd sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4
 
 Xsampler vin agnd p x out s1 s1b s2 s2b s3 s3b s4 s4b vdd 0 sampler
 
-* Feedback factor and Cx in the hold state
+* Feedback factor and Cx in hold
 * One copy is driven at p to give Cs / (Cs + Cx), the other is driven with 1 uA at x to give
 * Cs + Cx; x takes its DC level from AGND through 1 Gohm.
 Vbeta_p pb 0 dc {vdd/2} ac 1
@@ -54,14 +56,12 @@ Xtotal agnd_src agnd_src pt xt agnd_src 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 sampler
 * On-resistance of S1, S2 and S3, 1 mV across each closed switch
 Vron_level level 0 {vdd/2}
 Vron_s1 level vin_r1 0
-Eron_s1 p_r1 0 level 0 1
-Vdrop_s1 p_r1 p_r1s -1m
+Vdrop_s1 p_r1s level 1m
 Xron_s1 vin_r1 agnd_src p_r1s xr1 agnd_src vdd 0 vdd 0 0 vdd 0 vdd vdd 0 sampler
 Cron_x1 xr1 0 60f
 Rron_x1 xr1 agnd_src 1g
 Vron_s3 level out_r3 0
-Eron_s3 p_r3 0 level 0 1
-Vdrop_s3 p_r3 p_r3s -1m
+Vdrop_s3 p_r3s level 1m
 Xron_s3 agnd_src agnd_src p_r3s xr3 out_r3 0 vdd 0 vdd vdd 0 0 vdd vdd 0 sampler
 Cron_x3 xr3 0 60f
 Rron_x3 xr3 agnd_src 1g
@@ -71,29 +71,32 @@ Xron_s2 agnd_src agnd_r2 pr2 xr2 agnd_src 0 vdd vdd 0 0 vdd 0 vdd vdd 0 sampler
 Rron_p2 pr2 agnd_src 1g
 
 .control
-tran 2n 60u
+tran 2n 80u
 let supply = v(vdd)[0]
 let sweep_low = 0.15 * supply
 let sweep_high = 0.85 * supply
 set sweep_low = "$&sweep_low"
 set sweep_high = "$&sweep_high"
 
-* Voltage on Cs just before phi1 falls, against the source's vin - agnd
+* Compare the voltage on Cs with vin - agnd as phi1 falls, as a share of the step
 let across = v(p) - v(x)
 let source = v(vin_src) - v(agnd_src)
 meas tran across_85 find across at=25.0u
 meas tran across_15 find across at=35.0u
 meas tran across_50 find across at=45.0u
+meas tran across_57 find across at=75.0u
 meas tran source_85 find source at=25.0u
 meas tran source_15 find source at=35.0u
 meas tran source_50 find source at=45.0u
+meas tran source_57 find source at=75.0u
 let settle_85 = abs(across_85 - source_85) / (0.70 * supply)
 let settle_15 = abs(across_15 - source_15) / (0.70 * supply)
 let settle_50 = abs(across_50 - source_50) / (0.35 * supply)
-print settle_15 settle_50 settle_85
+let settle_57 = abs(across_57 - source_57) / (0.42 * supply)
+print settle_15 settle_50 settle_57 settle_85
 
-* Held output 100 ns before phi2 falls, against the level that was tracked
-* The last cycle tracks AGND after AGND, so its error is the pedestal alone.
+* Compare the held output 100 ns before phi2 falls with the tracked level
+* The last of these cycles tracks AGND after AGND, so its error is the pedestal alone.
 meas tran held_85 find v(out) at=29.9u
 meas tran held_15 find v(out) at=39.9u
 meas tran held_50 find v(out) at=49.9u
@@ -108,7 +111,7 @@ let held_error_85_mv = (held_85 - level_85) * 1e3
 let pedestal_mv = (held_last - level_last) * 1e3
 print held_error_15_mv held_error_50_mv held_error_85_mv pedestal_mv
 
-* Charge left on x as S2 opens, p held through S1
+* Find the charge left on x as S2 opens, with p held through S1
 meas tran x_before find v(x) at=54.999u
 meas tran x_after find v(x) at=55.006u
 meas tran p_before find v(p) at=54.999u
@@ -118,7 +121,7 @@ let step_p = p_after - p_before
 set step_x = "$&step_x"
 set step_p = "$&step_p"
 
-* Feedback factor and Cx
+* Measure the feedback factor and Cx
 ac lin 1 1meg 1meg
 let beta = mag(v(xb)) / mag(v(pb))
 let c_total = 1u / (2 * pi * 1meg * mag(v(xt)))
@@ -129,7 +132,7 @@ let charge_x_fc = (cs_pf * 1e3 * ($step_x - $step_p) + cx_ff * $step_x)
 let pedestal_charge_mv = -charge_x_fc / cs_pf
 print charge_x_fc pedestal_charge_mv
 
-* On-resistance over 15% to 85% of the supply
+* Sweep the on-resistance over 15% to 85% of the supply
 dc vron_level $sweep_low $sweep_high 5m
 let ron_s1 = 1m / abs(i(vron_s1))
 let ron_s3 = 1m / abs(i(vron_s3))

@@ -8,10 +8,11 @@ Vdd vdd 0 {vdd}
 Vagnd agnd_src 0 {vdd/2}
 Ragnd agnd_src agnd 1k
 
-* OTA output stand-in at AGND plus the trial level, with the 2 pF MIM capacitor of the ADC
+* OTA output stand-in, AGND plus the trial level behind 1 Mohm, with a 2 pF MIM capacitor
+* for the ADC
 Vlevel level 0 dc 0
 Eout out_src agnd level 0 1
-Rout out_src out 100k
+Rout out_src out 1meg
 XCout out 0 cap_cmim w=36.46u l=36.46u
 
 * One strobe through a kit buffer
@@ -20,6 +21,8 @@ Rclk clk_src clk_in 1k
 Xclkbuf clk clk_in vdd 0 sg13g2_buf_1
 
 Xcmp out agnd clk decision vdd 0 strongarm
+* Start the output latch low, not at its balance point, which can stall the first time steps
+.ic v(xcmp.set_q)=0 v(xcmp.held_b)={vdd}
 Xbridge bridge decision vdd 0 sg13g2_buf_1
 
 .control

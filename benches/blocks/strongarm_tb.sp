@@ -11,15 +11,16 @@ Vagnd agnd_src 0 {vdd/2}
 Ragnd agnd_src agnd 1k
 
 * OTA output stand-ins
-* Each is a source at AGND plus the test step behind 100 kohm, with the 2 pF MIM sampling capacitor of the ADC. The
-* first comparator starts low and sees +step, the second starts high and sees -step.
+* Each is a source at AGND plus the test step behind 1 Mohm, about the output resistance of the
+* OTA, with a 2 pF MIM capacitor for the ADC. The first comparator starts low and sees +step,
+* the second starts high and sees -step.
 Vstep step 0 dc 1m
 Erise rise_src agnd step 0 1
-Rrise rise_src out_rise 100k
+Rrise rise_src out_rise 1meg
 XCrise out_rise 0 cap_cmim w=36.46u l=36.46u
 Vkick out_rise inp_rise 0
 Efall fall_src agnd step 0 -1
-Rfall fall_src out_fall 100k
+Rfall fall_src out_fall 1meg
 XCfall out_fall 0 cap_cmim w=36.46u l=36.46u
 
 * One strobe through a kit buffer
