@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl tables logic pytest test run trimstep cosim-smoke clean
+.PHONY: all rtl tables logic pytest test run trimstep cosim-smoke blocks clean
 
 all: rtl tables
 
@@ -28,6 +28,15 @@ pytest:
 # whole stage at typical, with a plot of the calibration and the held samples
 run: rtl
 	$(PYTHON) -m kettle_trim.run_stage
+
+# block benches at the three corners, and the comparator offset over 32 draws
+blocks:
+	for bench in sampler_tb phase_driver_tb strongarm_tb strongarm_offset; do \
+	  for corner in typical slow_cold fast_hot; do \
+	    signoff sim benches/blocks/blocks.toml $$bench --corner $$corner -j 2 --out build/blocks/$${bench}_$${corner} || exit 1; \
+	  done; \
+	done
+	signoff sim benches/blocks/blocks.toml strongarm_offset --corner typical --samples 32 -j 2 --out build/blocks/strongarm_offset_mismatch
 
 # d_cosim wiring check of the logic alone
 cosim-smoke: rtl

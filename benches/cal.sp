@@ -40,7 +40,7 @@ xbmag0 mag0 mag0_a vdd 0 sg13g2_buf_1
 
 * the stage into the ADC's 2 pF
 Xdut vdd 0 vin vout agnd phi1 phi2 sign mag4 mag3 mag2 mag1 mag0 round cal cal_int decision kettle_trim
-cload vout 0 2p
+Xcload vout 0 cap_cmim w=36.46u l=36.46u
 
 .tran 10n 310u
 
@@ -73,7 +73,8 @@ meas tran held_mid find v(vout) at=289.8u
 meas tran in_mid find v(vin) at=284.8u
 meas tran held_high find v(vout) at=309.8u
 meas tran in_high find v(vin) at=304.8u
-let offset_mv = 1000*(held_agnd - in_agnd)
+let offset_signed_mv = 1000*(held_agnd - in_agnd)
+let offset_mv = abs(offset_signed_mv)
 let error_low = 1000*abs(held_low - in_low)
 let error_mid = 1000*abs(held_mid - in_mid)
 let error_high = 1000*abs(held_high - in_high)
@@ -88,6 +89,6 @@ end
 * supply power over the four cycles at AGND after calibration
 meas tran idd avg i(vdd) from=210.1u to=250.1u
 let power_uw = -1e6*idd*vsupply
-print cycles trim_code offset_mv held_error_mv power_uw
+print cycles trim_code offset_signed_mv offset_mv held_error_mv power_uw
 .endc
 .end

@@ -23,7 +23,7 @@ rvin vin_src vin 1k
 
 * the stage into the ADC's 2 pF
 Xdut vdd 0 vin vout agnd phi1 phi2 0 0 0 0 0 0 0 cal cal_int decision kettle_trim
-cload vout 0 2p
+Xcload vout 0 cap_cmim w=36.46u l=36.46u
 
 .tran 10n 110u
 

@@ -1,5 +1,5 @@
 * Phase driver
-
+.subckt phase_driver phi1 phi2 cal cal_int s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b cmp_clk vdd vss
 * Inverter, default size for logic
 .subckt phase_driver_inverter a y vdd vss wn=0.5u wp=1u
 XN y a vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ size set per instance
@@ -50,7 +50,6 @@ XN y a vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 
 XP y a vdd vdd sg13_lv_pmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice the NMOS, for even edges
 .ends phase_driver_delay
 
-.subckt phase_driver phi1 phi2 cal cal_int s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b cmp_clk vdd vss
 
 * Buffer the phases
 XIPHI1 phi1 phi1_b vdd vss phase_driver_inverter
@@ -100,7 +99,7 @@ XDS4B s4_p s4b vdd vss phase_driver_inverter wn=0.5u wp=1u
 
 * Drive S5 from phi1 until phi2 rises, outside integrate cycles
 * S5 stays closed through the gap after phi1, so vout stays parked while S1 opening moves p and
-* x. Two more delay stages after phi1d set the latch at least 12 ns after phi1 rises, once
+* x. Two more delay stages after phi1d set the latch 10 ns or more after phi1 rises, once
 * cal_int has settled, so S5 does not pulse at the start of an integrate cycle. phi2 clears it.
 XD5 phi1d delay5 vdd vss phase_driver_delay
 XD6 delay5 phi1_late vdd vss phase_driver_delay
