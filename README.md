@@ -28,7 +28,26 @@ estimated wire loads, at the corner named. Figures marked CI come from the sign-
 `make test` starts (`signoff run signoff/kettle_trim.toml`), and the others from the runs named
 beside them.
 
-RESULTS_TABLE
+| Row | Limit | typical | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|
+| Offset after calibration, nominal | at most 2 mV | 1.19 mV | 1.27 mV | 1.27 mV | CI, cal |
+| Offset after calibration, 8 mismatch draws | at most 2 mV | 1.18 to 2.46 mV | 0.65 to 6.05 mV | 0.69 to 1.13 mV, one draw stopped | CI, cal, open |
+| Calibration cycles from reset release | at most 16 | 14.99 | 14.99 | 14.99 | CI, cal |
+| Open-loop DC gain at mid-supply output | at least 40 dB | 54.5 dB | 58.8 dB | 50.8 dB | CI, openloop |
+| GBW into 2 pF | at least 0.5 MHz | 3.50 MHz | 0.749 MHz | 6.82 MHz | CI, openloop |
+| Held-output gain, 15% to 85% | 0.985 to 1.0 | 0.9964 | 0.9999 | 0.9894 | CI, linearity |
+| THD, 4 kHz at 70% of the supply, 2 pF | at most -40 dBc | -59.0 dBc | -54.5 dBc | -46.9 dBc | CI, thd |
+| Hold-loop phase margin, 1 / 2 / 5 pF | at least 50 deg | 69 / 74 / 79 deg | 80 / 84 / 86 deg | 63 / 74 / 83 deg | CI, hold_loop |
+| Super-diode loop phase margin | at least 50 deg | 61.0 deg | 62.0 deg | 61.6 deg | CI, diode_loop |
+| Start-up settling after 90% of the supply | at most 50 us | 10.8 us | 30.8 us | 10.8 us | CI, startup |
+| Supply power after calibration | at most 40 uW | 28.1 uW | | | CI, cal |
+| Largest held-sample error, 15%, 50%, 85% | at most 7.5 mV | 2.04 mV | 1.83 mV | 4.91 mV | CI, cal |
+| Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | CI, logic |
+| Trim step, mean of both signs (input-referred) | | 1.20 mV | 1.13 mV | 1.32 mV | make trimstep |
+
+The stretch goal of -50 dBc THD is met at typical and slow_cold and missed at fast_hot
+(-46.9 dBc); a stretch row gates nothing. The model rows (THD agreement, trimmed-offset yield)
+and the logic's OpenROAD flow rows have no bench yet.
 
 Unmet rows and parts not built yet are listed in signoff/pending with their best figures.
 

@@ -1,8 +1,9 @@
 # Calibration misled by slow settling at slow_cold
 
-In the sign-off run, 7 of the 24 fixed-seed mismatch draws ended calibration with more than
-2 mV of offset at the held output, the worst at 6.1 mV (slow_cold draw 8, schematic). That draw
-kept the MSB although its held output then sat 6 mV above AGND.
+In the sign-off run, 5 of the 23 fixed-seed mismatch draws that finished ended calibration with
+more than 2 mV of offset at the held output, the worst at 6.05 mV (slow_cold draw 8, schematic).
+That draw kept the MSB although its held output then sat 6 mV above AGND. A 24th draw (fast_hot
+draw 1) stopped with timestep too small and is not yet understood.
 
 Cause, from the waveforms of that draw: at slow_cold S5 cannot park vout near AGND within a
 phi1 phase, because the first stage drags the 2 pF load through S5 at about 25 mV/us. A reset
