@@ -55,7 +55,7 @@ slow_cold, which would cap GBW at 0.4 MHz whatever the current. Two changes lift
   Miller capacitance on z small.
 
 The super-diode loop is compensated at node b, whose capacitance is the gates of I2 and I2'. The
-aux inverters run at a small current with short channels, so the loop crosses over between the
+aux inverters run at about a fifth of I1's current with minimum widths and short channels, so the loop crosses over between the
 hold crossover and the pole at a, and the pole at n3 stays well above it.
 
 ## Trim unit

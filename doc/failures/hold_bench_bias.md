@@ -1,7 +1,7 @@
 # Hold-loop bench at a wrong bias at fast_hot
 
 With X fed through a plain 10 Gohm resistor from vout, the hold_loop bench at fast_hot put vout
-at 33 mV, a rail, and reported a margin taken at that point.
+at 33 mV, a rail, and reported a margin taken at that point (schematic).
 
 Cause: at 85 C the off switches on X leak about 50 pA, which drops 0.4 V across 10 Gohm. A first
 repair with a bench servo had its controlled source referred to AGND, which let AGND follow vout
