@@ -1,11 +1,21 @@
 # Kettle-Trim build and checks
 
 PYTHON ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the whole stage last, so that its verdict ends the output
+CONFIGS := $(filter-out %.limits.toml signoff/kettle_trim.toml,$(wildcard signoff/*.toml)) signoff/kettle_trim.toml
 
-.PHONY: all rtl tables logic pytest test run trimstep cosim-smoke blocks clean
+.PHONY: all setup rtl tables layout kit-lvs rules logic pytest test run trimstep cosim-smoke blocks mismatch crossings clean
 
-all: rtl tables
+all: rtl tables layout
+
+# tools, kit and pinned Python packages for make run and make test
+setup:
+	@for tool in ngspice iverilog vvp signoff; do \
+	  command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH" >&2; exit 1; }; \
+	done
+	@test -n "$$PDK_ROOT" || { echo "setup: PDK_ROOT is not set, it must name the folder that holds ihp-sg13g2" >&2; exit 1; }
+	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "setup: $$PDK_ROOT/ihp-sg13g2 is missing" >&2; exit 1; }
+	PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet -r requirements.txt
 
 # calibration logic for d_cosim
 rtl: build/rtl/cal_seq_cosim.vvp
@@ -18,6 +28,18 @@ build/rtl/cal_seq_cosim.vvp: rtl/cal_seq.sv rtl/cal_seq_cosim.sv
 tables:
 	$(PYTHON) -m kettle_trim.tables
 
+# drawn OTA core, build/gds/ota_core.gds and its picture in doc/
+layout:
+	$(PYTHON) layout/ota_core.py
+
+# the kit's own KLayout LVS deck on the drawn core
+kit-lvs: layout
+	layout/kit_lvs.sh
+
+# own measurement of LU.b and the wide-metal spacing on the drawn core
+rules: layout
+	$(PYTHON) -m kettle_trim.rules build/gds/ota_core.gds
+
 # self-checking logic benches in Icarus
 logic:
 	tb/logic_bench.sh
@@ -26,7 +48,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # whole stage at typical, with a plot of the calibration and the held samples
-run: rtl
+run: setup rtl
 	$(PYTHON) -m kettle_trim.run_stage
 
 # block benches at the three corners, and the comparator offset over 32 draws
@@ -43,17 +65,27 @@ cosim-smoke: rtl
 	mkdir -p build/logic
 	cd build/logic && ngspice -b ../../benches/cosim_smoke.sp
 
+# cal bench on 32 fixed-seed draws at each corner, recorded in doc/mismatch.md
+mismatch: setup rtl layout
+	$(PYTHON) -m kettle_trim.mismatch
+
+# each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.md
+crossings: setup rtl layout
+	$(PYTHON) -m kettle_trim.crossings
+
 # trim law from code -31 to +31 at the three corners
 trimstep:
 	$(PYTHON) -m kettle_trim.trimstep
 
-test: all pytest
+# pending list first, so that the last line is the verdict of the last configuration
+test: setup all pytest rules
+	@test -n "$(CONFIGS)" || { echo "test: no configuration in signoff/" >&2; exit 1; }
+	@echo "signoff/pending:"
+	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
-	@echo "signoff/pending:"
-	@cat signoff/pending
 
 clean:
 	rm -rf build

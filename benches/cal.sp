@@ -1,10 +1,11 @@
 Kettle-Trim cal: power-up, calibration with the logic in the loop, then held samples
 .include $ROOT/spice/kettle_trim.spice
 
-* supply ramp, AGND follows it
+* supply ramp, AGND follows it at agnd_offset from mid-supply
 vdd vdd 0 pwl(0 0 10u {vdd})
-eagnd agnd_src 0 vdd 0 0.5
+bagnd agnd_src 0 v = 0.5*v(vdd) + agnd_offset
 ragnd agnd_src agnd 1k
+XCAGND agnd 0 cap_cmim w=115.3u l=115.3u $ 20 pF of on-chip AGND decoupling
 
 * phases at 100 kHz, 200 ns apart, from 20 us
 vphi1 phi1_src 0 pulse(0 {vdd} 20.1u 5n 5n 4.795u 10u)
@@ -12,9 +13,9 @@ vphi2 phi2_src 0 pulse(0 {vdd} 25.1u 5n 5n 4.795u 10u)
 rphi1 phi1_src phi1 1k
 rphi2 phi2_src phi2 1k
 
-* input: AGND through calibration and four cycles, then 15%, 50% and 85% for two cycles each
-vin vin_src 0 pwl(0 0 10u {vdd/2} 245u {vdd/2} 245.1u {0.15*vdd} 265u {0.15*vdd} 265.1u {vdd/2}
-+ 285u {vdd/2} 285.1u {0.85*vdd})
+* input: AGND through calibration and four cycles, then input_low, 50% and input_high for two cycles each
+vin vin_src 0 pwl(0 0 10u {vdd/2+agnd_offset} 245u {vdd/2+agnd_offset} 245.1u {input_low*vdd} 265u {input_low*vdd}
++ 265.1u {vdd/2} 285u {vdd/2} 285.1u {input_high*vdd})
 rvin vin_src vin 1k
 
 * reset released 50 us after the ramp, just after a phi1 edge
@@ -45,7 +46,9 @@ Xcload vout 0 cap_cmim w=36.46u l=36.46u
 .tran 10n 310u
 
 .control
-save vout vin v(done_a) i(vdd) vdd v(sign_a) v(mag4_a) v(mag3_a) v(mag2_a) v(mag1_a) v(mag0_a)
+save vout vin agnd decision v(done_a) i(vdd) vdd v(sign_a) v(mag4_a) v(mag3_a) v(mag2_a) v(mag1_a)
++ v(mag0_a) v(round_a) xdut.x xdut.xota.xtrim_g4 xdut.xota.xtrim_g3 xdut.xota.xtrim_g2
++ xdut.xota.xtrim_g1 xdut.xota.xtrim_g0 xdut.xota.xtrim_gr
 run
 
 * cycle count from release
@@ -89,6 +92,88 @@ end
 * supply power over the four cycles at AGND after calibration
 meas tran idd avg i(vdd) from=210.1u to=250.1u
 let power_uw = -1e6*idd*vsupply
+* x outside the rails at the start of each normal hold after calibration
+meas tran x_max max v(xdut.x) from=215u to=310u
+meas tran x_min min v(xdut.x) from=215u to=310u
+let x_excursion_mv = 1000*(x_max - vsupply)
+if -1000*x_min > x_excursion_mv
+  let x_excursion_mv = -1000*x_min
+end
+
+* trim step of the string, vdd/32 either side of AGND
+* The trim nodes are probed by their names in the extracted core (xtrim_g4 for xtrim/g4).
+let trim_step_v = vsupply/32
+
+* check every trial: unit gates at the strobe, and the decision against the offset at x
+* A trial's offset e is x minus AGND at the end of its reset cycle, and y is vout minus AGND at
+* the strobe. A line fitted to y against e over the trials that stay off the rails crosses zero
+* at the decision threshold referred to x.
+let gate_settle_pct = 0
+let threshold_trials = 0
+let decision_errors = 0
+let sum_e = 0
+let sum_y = 0
+let sum_ee = 0
+let sum_ey = 0
+let trial = 0
+while trial < 6
+  let t_reset_end = 99.85u + 20u*trial
+  let t_strobe = 105.1u + 20u*trial
+  let t_latched = 109u + 20u*trial
+  meas tran x_end find v(xdut.x) at=$&t_reset_end
+  meas tran agnd_end find v(agnd) at=$&t_reset_end
+  meas tran out_strobe find v(vout) at=$&t_strobe
+  meas tran agnd_strobe find v(agnd) at=$&t_strobe
+  meas tran latched find v(decision) at=$&t_latched
+  meas tran sign_now find v(sign_a) at=$&t_strobe
+  let e = x_end - agnd_end
+  let y = out_strobe - agnd_strobe
+  if abs(y) < 0.25*vsupply
+    let threshold_trials = threshold_trials + 1
+    let sum_e = sum_e + e
+    let sum_y = sum_y + y
+    let sum_ee = sum_ee + e*e
+    let sum_ey = sum_ey + e*y
+  end
+  if abs(e) > 0.2m
+    if (latched > half) <> (e > 0)
+      let decision_errors = decision_errors + 1
+    end
+  end
+  if sign_now > half
+    let on_level = agnd_strobe - agnd_strobe/16
+  else
+    let on_level = agnd_strobe + (vsupply - agnd_strobe)/16
+  end
+  foreach bit 4 3 2 1 0
+    meas tran gate find v(xdut.xota.xtrim_g{$bit}) at=$&t_strobe
+    meas tran bit_now find v(mag{$bit}_a) at=$&t_strobe
+    if bit_now > half
+      let gate_error = 100*abs(gate - on_level)/trim_step_v
+    else
+      let gate_error = 100*abs(gate - agnd_strobe)/trim_step_v
+    end
+    if gate_error > gate_settle_pct
+      let gate_settle_pct = gate_error
+    end
+  end
+  meas tran gate find v(xdut.xota.xtrim_gr) at=$&t_strobe
+  let gate_error = 100*abs(gate - agnd_strobe)/trim_step_v
+  if gate_error > gate_settle_pct
+    let gate_settle_pct = gate_error
+  end
+  let trial = trial + 1
+end
+
 print cycles trim_code offset_signed_mv offset_mv held_error_mv power_uw
+print x_excursion_mv gate_settle_pct threshold_trials decision_errors
+if threshold_trials > 1
+  let slope = (threshold_trials*sum_ey - sum_e*sum_y)/(threshold_trials*sum_ee - sum_e*sum_e)
+  let x_threshold_mv = -1000*(sum_y - slope*sum_e)/(threshold_trials*slope)
+  let integration_gain = slope
+  print x_threshold_mv integration_gain
+else
+  echo "cal: fewer than two trials stayed off the rails, so no decision threshold"
+end
 .endc
 .end

@@ -1,4 +1,5 @@
 Kettle-Trim diode_loop: super-diode loop gain broken at node b
+.include $ROOT/spice/ota_core.spice
 .include $ROOT/spice/sampler.spice
 .include $ROOT/spice/phase_driver.spice
 .include $ROOT/spice/strongarm.spice
@@ -7,6 +8,7 @@ Kettle-Trim diode_loop: super-diode loop gain broken at node b
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 ragnd mid agnd 1k
+XCAGND agnd 0 cap_cmim w=115.3u l=115.3u $ 20 pF of on-chip AGND decoupling
 rvin mid vin 1k
 
 * hold phase, normal mode
@@ -17,13 +19,10 @@ rphi2 phi2_src phi2 1k
 rcal 0 cal 1k
 rcalint 0 cal_int 1k
 
-* the stage in hold at the least load, its OTA built from the leaf blocks so b can be opened
+* the stage in hold at the least load, with the super-diode loop opened between bo and b
 Xclock phi1 phi2 cal cal_int s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b cmp_clk vdd 0 phase_driver
 Xsample vin agnd p x vout s1 s1b s2 s2b s3 s3b s4 s4b vdd 0 sampler
-Xpair x agnd a z vdd 0 input_pair
-Xdiode a z b bo agnd vdd 0 super_diode
-Xout z ota s5 s5b vdd 0 output_stage
-Xtrim z a agnd 0 0 0 0 0 0 0 vdd 0 trim_dac
+Xota x agnd agnd ota b bo s5 s5b 0 0 0 0 0 0 0 vdd 0 ota_core
 Xcmp vout agnd cmp_clk decision vdd 0 strongarm
 cload vout 0 1p
 
@@ -32,6 +31,12 @@ eservo servo_raw 0 vout agnd 1000
 rservo servo_raw servo 1
 cservo servo 0 1
 rdc servo x 10g
+
+* AC ground on x for the super-diode loop alone
+* Node b also lies in the hold loop, so with x free the probe at b sees both loops.
+* The capacitor is set to 1 F for the loop alone and to 1 aF for the combined figure.
+cxac x xac 1
+vxac xac agnd dc 0
 
 * Middlebrook probes at b and at vout
 vdiode bo b dc 0 ac 0
@@ -42,7 +47,7 @@ ihold 0 vout dc 0 ac 0
 .control
 op
 
-* super-diode loop
+* super-diode loop alone, x at AC ground
 alter vdiode acmag = 1
 ac dec 40 1k 10g
 let tv = -v(bo)/v(b)
@@ -63,6 +68,28 @@ set pm_deg = $&pm_deg
 set diode_fc = $&diode_fc
 alter idiode acmag = 0
 
+* both loops, x free
+alter cxac = 1e-18
+alter vdiode acmag = 1
+ac dec 40 1k 10g
+let tv = -v(bo)/v(b)
+set tvplot = $curplot
+alter vdiode acmag = 0
+alter idiode acmag = 1
+ac dec 40 1k 10g
+let ti = -i(vdiode)/(i(vdiode) + 1)
+let tvv = {$tvplot}.tv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*unwrap(cphase(t))
+let tph = tph - 360*floor((tph[0] + 180)/360)
+meas ac combined_fc when tdb=0
+meas ac combined_phase find tph at=combined_fc
+let pm_combined_deg = 180 + combined_phase
+set pm_combined_deg = $&pm_combined_deg
+set combined_fc = $&combined_fc
+alter idiode acmag = 0
+
 * hold loop at 1 pF
 alter vhold acmag = 1
 ac dec 40 1k 10g
@@ -78,10 +105,14 @@ let tdb = db(t)
 meas ac hold_fc when tdb=0
 
 let diode_fc = $diode_fc
+let combined_fc = $combined_fc
 let diode_fc_mhz = diode_fc/1e6
+let combined_fc_mhz = combined_fc/1e6
 let hold_fc_mhz = hold_fc/1e6
 let fc_ratio = diode_fc/hold_fc
+let combined_fc_ratio = combined_fc/hold_fc
 echo "pm_deg = $pm_deg"
-print diode_fc_mhz hold_fc_mhz fc_ratio
+echo "pm_combined_deg = $pm_combined_deg"
+print diode_fc_mhz combined_fc_mhz hold_fc_mhz fc_ratio combined_fc_ratio
 .endc
 .end

@@ -9,6 +9,7 @@ Kettle-Trim hold_loop: hold-phase loop gain broken at vout
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 ragnd mid agnd 1k
+XCAGND agnd 0 cap_cmim w=115.3u l=115.3u $ 20 pF of on-chip AGND decoupling
 rvin mid vin 1k
 
 * hold phase, normal mode, held by the phase driver
@@ -26,7 +27,7 @@ vmag mag 0 0
 * the stage, with the OTA output brought out for the probe
 Xclock phi1 phi2 cal cal_int s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b cmp_clk vdd 0 phase_driver
 Xsample vin agnd p x vout s1 s1b s2 s2b s3 s3b s4 s4b vdd 0 sampler
-Xota x agnd agnd ota s5 s5b sign mag mag mag mag mag 0 vdd 0 ota_core
+Xota x agnd agnd ota b b s5 s5b sign mag mag mag mag mag 0 vdd 0 ota_core
 Xcmp vout agnd cmp_clk decision vdd 0 strongarm
 cload vout 0 {cload}
 

@@ -5,6 +5,7 @@ Kettle-Trim linearity: one held sample at each of eight input levels
 vdd vdd 0 pwl(0 0 10u {vdd})
 eagnd agnd_src 0 vdd 0 0.5
 ragnd agnd_src agnd 1k
+XCAGND agnd 0 cap_cmim w=115.3u l=115.3u $ 20 pF of on-chip AGND decoupling
 
 * phases at 100 kHz from 20 us, normal mode, trim code 0
 vphi1 phi1_src 0 pulse(0 {vdd} 20.1u 5n 5n 4.795u 10u)

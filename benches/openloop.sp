@@ -5,18 +5,27 @@ Kettle-Trim openloop: OTA gain and unity-gain frequency into 2 pF
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 ragnd mid agnd 1k
+XCAGND agnd 0 cap_cmim w=115.3u l=115.3u $ 20 pF of on-chip AGND decoupling
 
-* trim off, reset switch open
-xdut inm agnd agnd out 0 vdd 0 0 0 0 0 0 0 vdd 0 ota_core
+* trim off, reset switches open
+xdut inm agnd agnd out b b 0 vdd 0 0 0 0 0 0 0 vdd 0 ota_core
 cload out 0 2p
 
-* servo ties out to inm at DC, so out rests at mid-supply plus the offset; it opens above 1 mHz
-lservo out inm 1e9
+* servo holds out at the target level through inm at DC, and opens above 1 mHz
+* Both inputs stay at AGND, as in the stage, while the output is moved across its range.
+vtarget target 0 {vdd/2}
+eservo servo 0 out target 1
+eshift shifted agnd servo 0 1
+lservo shifted inm 1e9
 cin inm stim 1
 vstim stim 0 dc 0 ac 1
 
 .control
+
+* mid-supply output
 op
+let supply = v(vdd)
+set supply = $&supply
 ac dec 20 1 1e9
 let gain = v(out)/v(inm)
 let gain_mag = db(gain)
@@ -24,5 +33,23 @@ meas ac gain_db find gain_mag at=10
 meas ac ugf when gain_mag=0
 let gbw_mhz = ugf/1e6
 print gain_db gbw_mhz
+
+* 15% and 85% output
+let level = 0.15*$supply
+alter vtarget dc = $&level
+op
+ac dec 20 1 100
+let gain = v(out)/v(inm)
+let gain_mag = db(gain)
+meas ac gain_low_db find gain_mag at=10
+print gain_low_db
+let level = 0.85*$supply
+alter vtarget dc = $&level
+op
+ac dec 20 1 100
+let gain = v(out)/v(inm)
+let gain_mag = db(gain)
+meas ac gain_high_db find gain_mag at=10
+print gain_high_db
 .endc
 .end

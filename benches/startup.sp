@@ -5,6 +5,7 @@ Kettle-Trim startup: supply ramp with the stage clocked and the input at AGND
 vdd vdd 0 pwl(0 0 10u {vdd})
 eagnd agnd_src 0 vdd 0 0.5
 ragnd agnd_src agnd 1k
+XCAGND agnd 0 cap_cmim w=115.3u l=115.3u $ 20 pF of on-chip AGND decoupling
 rvin agnd_src vin 1k
 vclock1 clock1 0 pulse(0 1 0.1u 5n 5n 4.795u 10u)
 vclock2 clock2 0 pulse(0 1 5.1u 5n 5n 4.795u 10u)

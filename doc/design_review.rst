@@ -1,10 +1,20 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work by reviewers who had no part in it and
-received only the specification and the plan. Each case below was worked through by
-calculation, and the plan was changed for each. Cases 11 and 12 came from a second reading
-of the plan and were checked by simulation while the first circuit was built.
+Rows 1 to 10 came from the review of the design before it was built. The reviewers had no
+part in the design and received only the specification and the design description. They
+worked each case through by calculation, and the design was changed for each. Where a fix
+quotes a measured figure (row 9), the figure comes from the later run named in the last
+column.
+
+Rows C1 to C9 came from the review of the first transistor-level stage, which read the
+netlists, benches and records and ran the cal bench on two of the sign-off's mismatch draws.
+Each fix was then simulated in the run named in the last column.
+
+Rows 11 and 12 came from later work, a second reading of the design while the first circuit
+was built, and both were worked through by calculation. Row 11 uses the inverter tables
+(``make tables``, Sizing from the tables), and its fix is measured by the trim-step run
+(``make trimstep``, Trim law). Row 12 is an estimate, and no regulated supply was simulated.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +31,9 @@ of the plan and were checked by simulation while the first circuit was built.
      - blocking
      - I5 runs far below I1, its gate area on z is kept small, and z is loaded by a diode
        inverter so that the z pole sits above 5 times the crossover. The pole ratio follows
-       eq. (23) and (24) of the reference paper, because eq. (28) prints it inverted.
+       eq. (23) and (24) in Section IV-A of "A Novel Differential to Single-Ended Converter
+       for Ultra-Low-Voltage Inverter-Based OTAs", because eq. (28) in Section V-C prints it
+       inverted.
      - hold_loop at 1, 2 and 5 pF at every corner (row phase_margin)
    * - 2
      - The hold loop reaches z only through the super-diode loop, so that loop's closed-loop
@@ -85,19 +97,88 @@ of the plan and were checked by simulation while the first circuit was built.
      - cal (row cal_cycles); logic bench releases at several phases
    * - 11
      - A unit current proportional to the replica's quiescent current gives an input
-       step of I/(2k gm), which grows with I/gm. The tables show I/gm 3.2 times larger at
-       fast_hot than at slow_cold, so a range set at slow_cold leaves too large a residual
-       at fast_hot.
+       step of I/(2k gm), which grows with I/gm. At L = 1 um the tables give I/gm of 20.2 mV
+       at slow_cold and 55.4 mV at fast_hot, 2.7 times larger, so a range set at slow_cold
+       leaves too large a residual at fast_hot.
      - serious
      - The unit current is the replica's gm times a fixed gate step (vdd/32), so the
-       input-referred step is set by a size ratio. The measured step spread over the three
-       corners and both signs is 1.3 to 1.
+       input-referred step is set by a size ratio. Over the three corners and both signs
+       the trim-step run gives mean steps of
+       1.08 to 1.34 mV (1.24 to 1) and single steps of 0.90 to 1.43 mV (1.59 to 1).
      - trim-step run at the three corners; cal at fast_hot
    * - 12
-     - A current-regulated supply for the OTA, the plan's fallback, would lower the OTA's
-       rail at fast_hot to about 0.6 V, below the 85% output level, and the held gain and
-       THD would fail by clipping.
+     - A current-regulated supply for the OTA, kept as the fallback in case the
+       self-biased core did not close, would lower the OTA's rail at fast_hot to about
+       0.6 V, below the 85% output level, and the held gain and THD would fail by clipping.
      - serious
      - The fallback is not adopted, because the self-biased core closes. A future
        fallback must keep the OTA on full rails, for example a regulated well bias.
      - Sizing from the tables; linearity and thd at fast_hot
+   * - C1
+     - slow_cold draw 8. The MSB gate reached 52% of its step by its strobe, because two minimum
+       transmission gates in series near AGND are subthreshold there. The MSB was kept and
+       calibration ended with 6.05 mV held.
+     - blocking
+     - Long-channel switches in the gate path (NMOS at L = 1 um, PMOS at L = 0.3 um), 2 um for a
+       bit, 4 um for the MSB, 8 um for the shared sign switches. The cal bench prints
+       gate_settle_pct at every strobe.
+     - cal (gate_settle_pct; rows offset_trimmed_mismatch), make mismatch
+   * - C2
+     - fast_hot draw 1. S3 opened before S2 and S4 closed at the end of a reset cycle, so x floated
+       with the OTA open loop and was kicked by 51 mV. The decision threshold moved about
+       0.7 of a step.
+     - blocking
+     - Make-before-break in calibration: S2 and S4 close as phi2 falls, and S3 opens four delay
+       stages later. The cal bench prints the threshold referred to x, x_threshold_mv.
+     - cal (x_threshold_mv; rows offset_trimmed, offset_trimmed_mismatch)
+   * - C3
+     - Nominal draw, every corner: 1.19 to 1.27 mV held after calibration, most of it the bias of
+       C2.
+     - serious
+     - Mended with C2 and C5. What stays systematic is the rounding residual and the S2 pedestal.
+     - cal (row offset_trimmed)
+   * - C4
+     - fast_hot: the DC gain falls from 50.9 dB at mid-supply to 24 dB at 15% output, which sets
+       the held-gain slope and THD there.
+     - serious
+     - Decided with the openloop bench's gain at 15% and 85% and its split into stages: the loss is
+       in the output inverter, which a centred trip point would not change, and every row
+       holds at fast_hot. No well bias is added.
+     - openloop (gain_low_db, gain_high_db); linearity and thd at fast_hot; crossings
+   * - C5
+     - slow_cold, normal mode: S5 could not park vout within phi1, so x started a 15% hold 24 mV
+       above vdd.
+     - serious
+     - S6 parks vout at AGND with S5. The cal bench prints x_excursion_mv after calibration.
+     - cal (x_excursion_mv); crossings with inputs at 2% and 98% and at ss hot
+   * - C6
+     - AGND away from vdd/2: the on levels came from a string across the supply and the off level
+       from AGND, so an AGND error split the two steps.
+     - serious
+     - The string's centre is AGND itself, so both on levels sit a step from the same AGND.
+     - crossings with AGND 10 mV above and below vdd/2 on cal
+   * - C7
+     - diode_loop measured the super-diode loop and the hold loop together, because node b lies in
+       both.
+     - minor
+     - x is grounded for AC for the row, and the combined figure is printed beside it
+       (pm_combined_deg).
+     - diode_loop (row diode_loop_margin)
+   * - C8
+     - fast_hot draw 1 stopped with timestep too small 2 ns into a phi2 edge with every node at an
+       ordinary level.
+     - serious
+     - The collapse is a Newton failure on agnd where several switches on it change state in one
+       step; it followed neither the rhigh string nor the node's capacitance. Every
+       configuration runs with reltol 1e-4 (Timestep too small on agnd at a clock edge).
+     - offset_trimmed_mismatch at every corner; make mismatch; the ff and -20 C crossing on
+       linearity
+   * - C9
+     - Records: figures that disagreed between documents, citations of a document that is not in
+       the project, a test waveform without its generator, CI that skipped apt, and set-up
+       missing from the two README commands.
+     - minor
+     - Corrected from the runs; the generator is committed in tests/cases; one requirements file
+       that .ci/run and both README commands install; the pending list is printed before the
+       verdict.
+     - reading the files; a clean-clone CI run

@@ -7,15 +7,40 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "kettle_trim.limits.toml"
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = PDK / "libs.tech" / "ngspice" / "models"
-OSDI = PDK / "libs.tech" / "ngspice" / "osdi"
-CELLS = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+KIT_PATHS = {
+    "PDK": (),
+    "MODELS": ("libs.tech", "ngspice", "models"),
+    "OSDI": ("libs.tech", "ngspice", "osdi"),
+    "CELLS": ("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice"),
+}
 
 _CORNER_SECTIONS = {
     "res": {"typ": "res_typ", "wcs": "res_wcs", "bcs": "res_bcs"},
     "cap": {"typ": "cap_typ", "wcs": "cap_wcs", "bcs": "cap_bcs"},
 }
+
+
+def kit():
+    """Return the SG13G2 folder under $PDK_ROOT, raising RuntimeError when it cannot be found."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set, so the IHP SG13G2 kit cannot be found")
+    path = Path(root) / "ihp-sg13g2"
+    if not path.is_dir():
+        raise RuntimeError(f"{path} is missing, so the IHP SG13G2 kit cannot be found")
+    return path
+
+
+def kit_path(name):
+    """Return one of the kit paths in KIT_PATHS (PDK, MODELS, OSDI or CELLS)."""
+    return kit().joinpath(*KIT_PATHS[name])
+
+
+def __getattr__(name):
+    # Kit paths resolve on first use, so that parsing and deck-free code run without the kit.
+    if name in KIT_PATHS:
+        return kit_path(name)
+    raise AttributeError(f"module {__name__} has no attribute {name}")
 
 
 def corners():
@@ -30,10 +55,11 @@ def header(corner, mismatch=False):
     suffix = "_mismatch" if mismatch else ""
     res = corner.get("res", "typ")
     cap = corner.get("cap", "typ")
+    models = kit_path("MODELS")
     return "\n".join([
-        f".lib {MODELS}/cornerMOSlv.lib mos_{corner['process']}{suffix}",
-        f".lib {MODELS}/cornerRES.lib {_CORNER_SECTIONS['res'][res]}{suffix}",
-        f".lib {MODELS}/cornerCAP.lib {_CORNER_SECTIONS['cap'][cap]}{suffix}",
+        f".lib {models}/cornerMOSlv.lib mos_{corner['process']}{suffix}",
+        f".lib {models}/cornerRES.lib {_CORNER_SECTIONS['res'][res]}{suffix}",
+        f".lib {models}/cornerCAP.lib {_CORNER_SECTIONS['cap'][cap]}{suffix}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
         ".options method=gear reltol=1e-4",
@@ -43,8 +69,9 @@ def header(corner, mismatch=False):
 def spiceinit():
     """Return the start-up file: one thread and the kit's compiled models."""
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    osdi = kit_path("OSDI")
     for model in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
-        lines.append(f"osdi {OSDI / model}")
+        lines.append(f"osdi {osdi / model}")
     return "\n".join(lines) + "\n"
 
 

@@ -2,6 +2,8 @@
 
 import argparse
 import csv
+import math
+import numbers
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,6 +12,7 @@ from kettle_trim import ngspice
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
 CODES = range(-31, 32)
+CASES = [(code, False) for code in CODES] + [(0, True), (-0.5, True)]
 OUT = ngspice.ROOT / "build" / "trimstep"
 
 
@@ -37,12 +40,12 @@ def deck(corner):
         "vsign sign 0 0",
         *[f"vmag{bit} mag{bit} 0 0" for bit in (4, 3, 2, 1, 0)],
         "vround round 0 0",
-        "xdut out agnd agnd out 0 vdd sign mag4 mag3 mag2 mag1 mag0 round vdd 0 ota_core",
+        "xdut out agnd agnd out b b 0 vdd sign mag4 mag3 mag2 mag1 mag0 round vdd 0 ota_core",
         "cload out 0 2p",
         ".control",
     ]
     vdd = corner["vdd"]
-    cases = [(code, False) for code in CODES] + [(0, True), (-0.5, True)]
+    cases = list(CASES)
     for index, (code, round_on) in enumerate(cases):
         if code == -0.5:
             sign, bits, round_level = 0, [0] * 5, 1
@@ -73,15 +76,23 @@ def run_corner(name, out):
 
 
 def summarise(name, cases, shifts):
-    """Return the steps and ranges of one corner, in mV at the output."""
+    """Return the steps and ranges of one corner, in mV at the output.
+
+    cases must be CASES in its order, with one finite shift (V) for each.
+    Anything else raises ValueError.
+    """
+    cases, shifts = list(cases), list(shifts)
     if len(cases) != len(shifts):
         raise ValueError(f"{name}: {len(shifts)} shifts for {len(cases)} cases")
-    by_code = {int(code): shift for (code, round_on), shift in zip(cases, shifts) if not round_on}
-    missing = sorted(set(CODES) - set(by_code))
-    if missing:
-        raise ValueError(f"{name}: codes {missing} missing from the run")
-    if len(shifts) != len(CODES) + 2:
-        raise ValueError(f"{name}: the two round cases are missing")
+    for (code, round_on), shift in zip(cases, shifts):
+        if isinstance(shift, bool) or not isinstance(shift, numbers.Real) or not math.isfinite(shift):
+            raise ValueError(f"{name}: shift {shift!r} at code {code}, round {int(round_on)}, is not a finite number")
+    if cases != CASES:
+        present = {code for code, round_on in cases if not round_on}
+        missing = [code for code in CODES if code not in present]
+        detail = f"codes {missing} missing" if missing else f"{len(cases)} cases, extra or out of order"
+        raise ValueError(f"{name}: {detail}, against the {len(CASES)} cases of the trim-step run")
+    by_code = {code: shift for (code, round_on), shift in zip(cases, shifts) if not round_on}
     zero = by_code[0]
     source_range = (by_code[31] - zero) * 1e3
     sink_range = (by_code[-31] - zero) * 1e3

@@ -4,9 +4,9 @@
 .include output_stage.spice
 .include trim_dac.spice
 
-.subckt ota_core inm inp agnd out rst rst_b sign mag4 mag3 mag2 mag1 mag0 round vdd vss
+.subckt ota_core inm inp agnd out b bo rst rst_b sign mag4 mag3 mag2 mag1 mag0 round vdd vss
 Xpair inm inp a z vdd vss input_pair
-Xdiode a z b b agnd vdd vss super_diode
-Xout z out rst rst_b vdd vss output_stage
+Xdiode a z b bo agnd vdd vss super_diode
+Xout z out agnd rst rst_b vdd vss output_stage
 Xtrim z a agnd sign mag4 mag3 mag2 mag1 mag0 round vdd vss trim_dac
 .ends ota_core

@@ -32,16 +32,6 @@ XPA mid a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u 
 XPB y b mid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked, so twice the inverter
 .ends phase_driver_nor
 
-* Three-input NOR
-.subckt phase_driver_nor3 a b c y vdd vss
-XNA y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as the inverter
-XNB y b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as the inverter
-XNC y c vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as the inverter
-XPA upper a vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ stack of three
-XPB lower b upper vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ stack of three
-XPC y c lower vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ stack of three
-.ends phase_driver_nor3
-
 * Delay stage
 * Long channels make the stage slow and nearly independent of the corner, because the lv NMOS
 * threshold falls as the channel gets longer.
@@ -76,28 +66,38 @@ XIS1 s1_n s1_p vdd vss phase_driver_inverter
 XDS1 s1_n s1 vdd vss phase_driver_inverter wn=1u wp=2u $ 2 um2 of S1 NMOS gate
 XDS1B s1_p s1b vdd vss phase_driver_inverter wn=0.5u wp=1u
 
-* Drive S2 on phi1e and through integrate cycles
-* s2b lags s2 by one inverter. A skew of 2 ns moves the pedestal by at most 0.14 mV.
-XNS2 phi1e integ s2_n vdd vss phase_driver_nor
-XIS2 s2_n s2_p vdd vss phase_driver_inverter
-XDS2 s2_n s2 vdd vss phase_driver_inverter wn=0.5u wp=1u
-XDS2B s2_p s2b vdd vss phase_driver_inverter wn=0.5u wp=1u
+* Delay phi2 for the S3 release
+XD7 phi2_buf delay7 vdd vss phase_driver_delay
+XD8 delay7 delay8 vdd vss phase_driver_delay
+XD9 delay8 delay9 vdd vss phase_driver_delay
+XD10 delay9 phi2d vdd vss phase_driver_delay
+XNHOLD phi2_buf phi2d hold_n vdd vss phase_driver_nor
+XIHOLD hold_n phi2_hold vdd vss phase_driver_inverter
 
-* Drive S3 on phi2 outside integrate cycles, once S5 is open
-XNS3 phi2_buf integ_b s5b s3_n vdd vss phase_driver_nand3
-XIS3 s3_n s3_p vdd vss phase_driver_inverter
-XDS3 s3_n s3 vdd vss phase_driver_inverter wn=2u wp=4u $ 10 um2 of S3 NMOS gate
-XDS3B s3_p s3b vdd vss phase_driver_inverter wn=1u wp=2u $ 3 um2 of S3 PMOS gate
-
-* Drive S4 in calibration, phi1 wide or all of an integrate cycle
-* It rises with phi1e and falls with phi1d, so cal_int falling just after phi1 rises leaves no gap.
-XNS4A phi1e phi1d cal_int s4_w vdd vss phase_driver_nor3
+* Close S2 and S4 in calibration whenever phi2 is low
+* They close as phi2 falls, while S3 still holds the loop, so x never floats with the OTA open
+* loop at the start of an integrate cycle.
+XNS4A phi2_b cal_int s4_w vdd vss phase_driver_nor
 XNS4B cal_b s4_w s4_p vdd vss phase_driver_nor
 XIS4 s4_p s4_n vdd vss phase_driver_inverter
 XDS4 s4_n s4 vdd vss phase_driver_inverter wn=0.5u wp=1u
 XDS4B s4_p s4b vdd vss phase_driver_inverter wn=0.5u wp=1u
 
-* Drive S5 from phi1 until phi2 rises, outside integrate cycles
+* Drive S2 on phi1e, and with S4 in calibration
+* s2b lags s2 by one inverter. A skew of 2 ns moves the pedestal by at most 0.14 mV.
+XNS2 phi1e s4_p s2_n vdd vss phase_driver_nor
+XIS2 s2_n s2_p vdd vss phase_driver_inverter
+XDS2 s2_n s2 vdd vss phase_driver_inverter wn=0.5u wp=1u
+XDS2B s2_p s2b vdd vss phase_driver_inverter wn=0.5u wp=1u
+
+* Drive S3 on phi2 outside integrate cycles, once S5 is open
+* S3 opens four delay stages after phi2 falls, after S2 and S4 have closed.
+XNS3 phi2_hold integ_b s5b s3_n vdd vss phase_driver_nand3
+XIS3 s3_n s3_p vdd vss phase_driver_inverter
+XDS3 s3_n s3 vdd vss phase_driver_inverter wn=2u wp=4u $ 10 um2 of S3 NMOS gate
+XDS3B s3_p s3b vdd vss phase_driver_inverter wn=1u wp=2u $ 3 um2 of S3 PMOS gate
+
+* Drive S5 and S6 from phi1 until phi2 rises, outside integrate cycles
 * S5 stays closed through the gap after phi1, so vout stays parked while S1 opening moves p and
 * x. Two more delay stages after phi1d set the latch 10 ns or more after phi1 rises, once
 * cal_int has settled, so S5 does not pulse at the start of an integrate cycle. phi2 clears it.
@@ -106,8 +106,8 @@ XD6 delay5 phi1_late vdd vss phase_driver_delay
 XNS5 phi1_late integ_b park_set_b vdd vss phase_driver_nand
 XLS5A park_set_b park_b park vdd vss phase_driver_nand
 XLS5B phi2_b park park_b vdd vss phase_driver_nand
-XDS5 park_b s5 vdd vss phase_driver_inverter wn=0.5u wp=1u
-XDS5B park s5b vdd vss phase_driver_inverter wn=0.5u wp=1u
+XDS5 park_b s5 vdd vss phase_driver_inverter wn=1u wp=2u $ S5 and 4 um2 of S6 NMOS gate
+XDS5B park s5b vdd vss phase_driver_inverter wn=1u wp=2u $ S5 and S6 PMOS gates
 
 * Strobe the comparator on phi2 of integrate cycles
 XNCMP phi2_buf integ cmp_n vdd vss phase_driver_nand

@@ -26,8 +26,4 @@ XMN6 a a vss vss sg13_lv_nmos w=0.3u l=1.5u as=0.102p ad=0.102p ps=1.28u pd=1.28
 XMP6 a a vdd vdd sg13_lv_pmos w=3.2u l=1u as=1.088p ad=1.088p ps=7.08u pd=7.08u $ twice I6 prime
 XMN6R z z vss vss sg13_lv_nmos w=0.15u l=1.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ about 1/7 of I1's NMOS current, first-stage gain near 7
 XMP6R z z vdd vdd sg13_lv_pmos w=1.6u l=1u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ equal to the I6' NMOS in W/L ratio
-
-* wires a and b across the pair
-Cwa a vss 2f
-Cwb b vss 3f
 .ends super_diode

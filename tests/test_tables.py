@@ -77,3 +77,18 @@ def test_csv_refuses_non_finite(tmp_path):
         tables.write_csv(tmp_path / "bad.csv", [{"a": 1.0, "b": math.nan}])
     with pytest.raises(RuntimeError):
         tables.write_csv(tmp_path / "empty.csv", [{"a": 1.0, "b": None}])
+
+
+def test_kit_needs_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(RuntimeError, match="PDK_ROOT is not set"):
+        ngspice.header({"process": "tt", "vdd": 0.8, "temp": 27})
+    with pytest.raises(RuntimeError, match="PDK_ROOT is not set"):
+        ngspice.CELLS
+
+
+def test_kit_must_sit_under_pdk_root(monkeypatch, tmp_path):
+    (tmp_path / "nokit").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(RuntimeError, match="ihp-sg13g2 is missing"):
+        ngspice.spiceinit()

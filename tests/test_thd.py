@@ -109,6 +109,15 @@ def test_checked_in_case_reads_minus_40():
     assert thd_dbc(samples) == pytest.approx(-40.0, abs=0.1)
 
 
+def test_cases_match_their_generator(tmp_path):
+    print("thd: regenerating the held-sample cases and comparing them with the committed files")
+    result = subprocess.run([sys.executable, str(CASES / "make_held_cases.py"), "--out", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    for name in ("held_h3_40dbc.txt", "held_truncated.txt", "held_garbled.txt"):
+        assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         read_samples(tmp_path / "held.txt")

@@ -1,5 +1,7 @@
 """Trim-law summary on laws with a known answer."""
 
+import math
+
 import pytest
 
 from kettle_trim import trimstep
@@ -7,7 +9,7 @@ from kettle_trim import trimstep
 
 def law(step_source_mv, step_sink_mv, offset_mv=2.0, round_fraction=0.5):
     """Return cases and shifts (V) of a linear trim law, as the trim-step run orders them."""
-    text, cases = trimstep.deck({"process": "tt", "vdd": 0.8, "temp": 27})
+    cases = list(trimstep.CASES)
     shifts = []
     for code, round_on in cases:
         if round_on and code == 0:
@@ -47,16 +49,35 @@ def test_doubled_step_and_swapped_sign_are_seen():
     assert swapped["sink_range_mv"] < 0 < reference["sink_range_mv"]
 
 
-def test_one_uneven_step_is_the_largest():
-    print("trim step: one long step at code 16 is reported as the largest")
-    cases, shifts = law(1.0, 1.0)
-    index = cases.index((16, False))
-    shifts = [shift - (0.5e-3 if code >= 16 and not round_on else 0.0)
-              for (code, round_on), shift in zip(cases, shifts)]
-    row = trimstep.summarise("typical", cases, shifts)
-    assert row["largest_step_mv"] == pytest.approx(1.5, rel=1e-9)
-    assert row["smallest_step_mv"] == pytest.approx(1.0, rel=1e-9)
-    assert shifts[index] < 0
+def uneven(cases, shifts, side, extra_mv):
+    """Return shifts with the step from code 15 to 16 on one side changed by extra_mv."""
+    result = []
+    for (code, round_on), shift in zip(cases, shifts):
+        if not round_on and side == "source" and code >= 16:
+            shift -= extra_mv * 1e-3
+        elif not round_on and side == "sink" and code <= -16:
+            shift += extra_mv * 1e-3
+        result.append(shift)
+    return result
+
+
+@pytest.mark.parametrize("side", ["source", "sink"])
+@pytest.mark.parametrize("step_source_mv, step_sink_mv", [(1.0, 1.2), (1.2, 1.0)])
+@pytest.mark.parametrize("extra_mv", [0.5, -0.6])
+def test_uneven_step_on_either_side(side, step_source_mv, step_sink_mv, extra_mv):
+    print(f"trim step: step 15 to 16 on the {side} side off by {extra_mv:+g} mV, "
+          f"{step_source_mv} mV source and {step_sink_mv} mV sink")
+    cases, shifts = law(step_source_mv, step_sink_mv)
+    row = trimstep.summarise("typical", cases, uneven(cases, shifts, side, extra_mv))
+    uneven_mv = (step_source_mv if side == "source" else step_sink_mv) + extra_mv
+    assert row["largest_step_mv"] == pytest.approx(max(step_source_mv, step_sink_mv, uneven_mv), rel=1e-9)
+    assert row["smallest_step_mv"] == pytest.approx(min(step_source_mv, step_sink_mv, uneven_mv), rel=1e-9)
+
+    # check both ranges
+    source_range = -(31 * step_source_mv + (extra_mv if side == "source" else 0.0))
+    sink_range = 31 * step_sink_mv + (extra_mv if side == "sink" else 0.0)
+    assert row["source_range_mv"] == pytest.approx(source_range, rel=1e-9)
+    assert row["sink_range_mv"] == pytest.approx(sink_range, rel=1e-9)
 
 
 def test_missing_code_fails():
@@ -72,3 +93,35 @@ def test_short_run_fails():
     cases, shifts = law(1.1, 1.3)
     with pytest.raises(ValueError):
         trimstep.summarise("typical", cases, shifts[:-3])
+
+
+def garble(kind):
+    """Return the cases and shifts of a linear law, spoilt in one way."""
+    cases, shifts = law(1.1, 1.3)
+    index = cases.index((7, False))
+    if kind == "shift dropped":
+        return cases, shifts[:index] + shifts[index + 1:]
+    if kind == "nan":
+        shifts[index] = math.nan
+    elif kind == "infinite":
+        shifts[index] = math.inf
+    elif kind == "text":
+        shifts[index] = "1.2e-3"
+    elif kind == "none":
+        shifts[index] = None
+    elif kind == "extra case":
+        cases, shifts = cases + [(7, False)], shifts + [shifts[index]]
+    elif kind == "round cases dropped":
+        cases, shifts = cases[:-2], shifts[:-2]
+    elif kind == "round cases swapped":
+        cases, shifts = cases[:-2] + cases[:-3:-1], shifts[:-2] + shifts[:-3:-1]
+    return cases, shifts
+
+
+@pytest.mark.parametrize("kind", ["shift dropped", "nan", "infinite", "text", "none", "extra case",
+                                  "round cases dropped", "round cases swapped"])
+def test_garbled_run_fails(kind):
+    print(f"trim step: a run with {kind} is refused")
+    cases, shifts = garble(kind)
+    with pytest.raises(ValueError):
+        trimstep.summarise("typical", cases, shifts)

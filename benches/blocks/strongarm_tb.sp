@@ -52,11 +52,19 @@ let delay_fall_1mv_ns = delay_fall_a * 1e9
 let kickback_strobe_fc = -kick_strobe * 1e15
 let kickback_reset_fc = -kick_reset * 1e15
 let kickback_mv = kickback_strobe_fc / 2
+let split = v(inp_rise) - v(xrise.inm_gate)
+meas tran split_before find split at=0.95u
+meas tran split_high max split from=1u to=1.2u
+meas tran split_low min split from=1u to=1.2u
+let kick_split_mv = 1000*abs(split_high - split_before)
+if 1000*abs(split_low - split_before) > kick_split_mv
+  let kick_split_mv = 1000*abs(split_low - split_before)
+end
 let strobe_energy_fj = -(charge_total - current_idle * 2.5e-6) * 2 * half * 1e15
 let idle_power_nw = -current_idle * 2 * half * 1e9
 let power_100khz_nw = strobe_energy_fj * 1e-6 * 1e5 + idle_power_nw
 print delay_rise_1mv_ns delay_fall_1mv_ns
-print kickback_strobe_fc kickback_reset_fc kickback_mv
+print kickback_strobe_fc kickback_reset_fc kickback_mv kick_split_mv
 print strobe_energy_fj idle_power_nw power_100khz_nw
 
 alter vstep dc = 0.5m

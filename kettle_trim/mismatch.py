@@ -1,0 +1,126 @@
+"""Calibration over 32 fixed-seed mismatch draws at each corner, outside CI."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/kettle_trim.toml"
+OUT = ROOT / "build" / "mismatch"
+DOC = ROOT / "doc" / "mismatch.md"
+PICTURE = ROOT / "doc" / "mismatch.png"
+CORNERS = ["typical", "slow_cold", "fast_hot"]
+SAMPLES = 32
+LIMIT_MV = 2.0
+FIGURES = ["offset_signed_mv", "offset_mv", "gate_settle_pct", "x_threshold_mv", "decision_errors"]
+LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def figures(log):
+    """Return the named figures that one cal run printed, or raise if the run gave none."""
+    found = {}
+    for text in Path(log).read_text().splitlines():
+        match = LINE.match(text)
+        if match and match.group(1) in FIGURES:
+            value = float(match.group(2))
+            if not math.isfinite(value):
+                raise ValueError(f"{log}: {match.group(1)} is {match.group(2)}")
+            found[match.group(1)] = value
+    if "offset_mv" not in found or "offset_signed_mv" not in found:
+        raise ValueError(f"{log}: no offset was printed")
+    return found
+
+
+def summarise(draws, limit=LIMIT_MV):
+    """Return count, worst, mean, sigma and misses of a corner's draws; a failed draw is a miss."""
+    values = [draw["offset_mv"] for draw in draws if draw is not None]
+    failed = sum(draw is None for draw in draws)
+    if not values:
+        raise ValueError("no draw gave an offset")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / len(values))
+    return {"count": len(draws), "worst_mv": max(values), "mean_mv": mean, "sigma_mv": sigma,
+            "over_limit": sum(value > limit for value in values), "failed": failed}
+
+
+def collect(corner):
+    """Return the figures of every draw at one corner, None for a draw that gave none."""
+    draws = []
+    for sample in range(1, SAMPLES + 1):
+        log = OUT / "spec" / "cal" / f"{corner}_sample_{sample}" / "run.log"
+        try:
+            draws.append(figures(log))
+        except (OSError, ValueError) as error:
+            print(f"mismatch: {corner} draw {sample}: {error}", flush=True)
+            draws.append(None)
+    return draws
+
+
+def picture(results):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5.5, 3.2), dpi=100)
+    bins = [step * 0.2 - 2.4 for step in range(25)]
+    for corner in CORNERS:
+        values = [draw["offset_signed_mv"] for draw in results[corner] if draw is not None]
+        axes.hist(values, bins=bins, histtype="step", linewidth=1.5, label=corner)
+    for edge in (-LIMIT_MV, LIMIT_MV):
+        axes.axvline(edge, color="black", linestyle="--", linewidth=1)
+    axes.set_xlabel("held offset after calibration (mV)")
+    axes.set_ylabel("draws")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(PICTURE)
+    print(f"mismatch: wrote {PICTURE.relative_to(ROOT)}", flush=True)
+
+
+def main():
+    cores = os.environ.get("CORES", "8")
+    command = ["signoff", "sim", CONFIG, "cal", "--samples", str(SAMPLES), "-j", cores,
+               "--out", str(OUT.relative_to(ROOT))]
+    print("mismatch: " + " ".join(command), flush=True)
+    OUT.mkdir(parents=True, exist_ok=True)
+    with open(OUT.parent / "mismatch.log", "w") as log:
+        status = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
+    print(f"mismatch: signoff exited with {status}", flush=True)
+
+    # summarise and record
+    results = {corner: collect(corner) for corner in CORNERS}
+    lines = ["# Offset after calibration over mismatch", "",
+             "This file and doc/mismatch.png are written by `make mismatch` (kettle_trim/mismatch.py), which runs",
+             f"the cal bench with `signoff sim {CONFIG} cal --samples {SAMPLES}` at each corner, on the extracted",
+             "OTA core and the other blocks' schematics. The draws are signoff's fixed seeds 1 to 32. The limit is",
+             f"the specification's {LIMIT_MV:g} mV, and a draw that gave no figure counts as a miss.", "",
+             "| Corner | Draws | Worst (mV) | Mean (mV) | Sigma (mV) | Over the limit | Failed runs |",
+             "|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        row = summarise(results[corner])
+        lines.append(f"| {corner} | {row['count']} | {row['worst_mv']:.2f} | {row['mean_mv']:.2f} | "
+                     f"{row['sigma_mv']:.2f} | {row['over_limit']} | {row['failed']} |")
+    lines += ["", "Worst figures of the mends over every draw that ran:", "",
+              "| Corner | Unit gate settling at a strobe (% of a step) | Decision threshold at x (mV) | Wrong decisions |",
+              "|---|---|---|---|"]
+    for corner in CORNERS:
+        ran = [draw for draw in results[corner] if draw is not None]
+        settle = max(draw.get("gate_settle_pct", math.nan) for draw in ran)
+        threshold = max((abs(draw["x_threshold_mv"]) for draw in ran if "x_threshold_mv" in draw), default=math.nan)
+        wrong = sum(draw.get("decision_errors", 0) for draw in ran)
+        lines.append(f"| {corner} | {settle:.2f} | {threshold:.2f} | {wrong:g} |")
+    lines += ["", "On a mismatch draw the gate figure also holds the reference string's own unit mismatch, a static",
+              "error of the level rather than of its settling, so the settling itself is the nominal draw's figure",
+              "in the cal bench.", "",
+              "![Held offset after calibration over the mismatch draws](mismatch.png)", ""]
+    DOC.write_text("\n".join(lines))
+    print(f"mismatch: wrote {DOC.relative_to(ROOT)}", flush=True)
+    picture(results)
+    if status != 0 or any(draw is None for draws in results.values() for draw in draws):
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

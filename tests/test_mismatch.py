@@ -1,0 +1,51 @@
+"""Mismatch record on runs with a known answer."""
+
+import pytest
+
+from kettle_trim import mismatch
+
+
+def write(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_figures_of_a_run(tmp_path):
+    print("mismatch: figures are read from a cal run log")
+    log = write(tmp_path / "run.log", ["cycles = 14.99", "offset_signed_mv = -1.25", "offset_mv = 1.25",
+                                       "gate_settle_pct = 0.4", "noise line"])
+    found = mismatch.figures(log)
+    assert found["offset_mv"] == pytest.approx(1.25)
+    assert found["offset_signed_mv"] == pytest.approx(-1.25)
+    assert found["gate_settle_pct"] == pytest.approx(0.4)
+
+
+def test_missing_and_garbled_runs_fail(tmp_path):
+    print("mismatch: a missing, empty or garbled run is refused")
+    with pytest.raises(OSError):
+        mismatch.figures(tmp_path / "absent.log")
+    with pytest.raises(ValueError):
+        mismatch.figures(write(tmp_path / "empty.log", ["cycles = 14.99"]))
+    with pytest.raises(ValueError):
+        mismatch.figures(write(tmp_path / "text.log", ["offset_signed_mv = 1", "offset_mv = high"]))
+    with pytest.raises(ValueError):
+        mismatch.figures(write(tmp_path / "nan.log", ["offset_signed_mv = 1", "offset_mv = nan"]))
+
+
+def test_summary_in_both_orders():
+    print("mismatch: worst, mean, sigma and misses in either order of the draws")
+    draws = [{"offset_mv": 0.5}, {"offset_mv": 2.5}, None]
+    for order in (draws, draws[::-1]):
+        row = mismatch.summarise(order)
+        assert row["worst_mv"] == pytest.approx(2.5)
+        assert row["mean_mv"] == pytest.approx(1.5)
+        assert row["sigma_mv"] == pytest.approx(1.0)
+        assert row["over_limit"] == 1
+        assert row["failed"] == 1
+        assert row["count"] == 3
+
+
+def test_no_draw_fails():
+    print("mismatch: a corner with no figure at all is refused")
+    with pytest.raises(ValueError):
+        mismatch.summarise([None, None])

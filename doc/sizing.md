@@ -18,10 +18,10 @@ junction areas, at Wn = 1 um and the PMOS width that trips at AGND at typical.
 
 I/gm is the mean device current over gmn + gmp, so its weak-inversion floor is n UT / 2.
 
-The spread is far smaller than the 30 to 165 that the plan feared. The lv NMOS threshold falls
-with channel length, and at L = 1 um the typical inverter sits in moderate inversion, so the
-current falls only 7 times and gm 4.2 times from typical to slow_cold. Only minimum-length
-devices reach the weak-inversion factor of 70.
+The spread is far smaller than the 80 to 165 times of weak inversion that the Design review feared
+(case 9). The lv NMOS threshold falls with channel length, and at L = 1 um the typical inverter
+sits in moderate inversion, so the current falls only 7 times and gm 4.2 times from typical to
+slow_cold. Only minimum-length devices reach the weak-inversion factor of 70.
 
 ## Decision: self-biased core, no current-regulated supply
 
@@ -34,12 +34,12 @@ slow_cold and the typical power budget close together with a self-biased core:
 | DC gain, slow_cold / typical / fast_hot | 58.8 / 54.5 / 50.8 dB | openloop bench, schematic |
 | Whole-stage supply power, typical, after calibration | 28.1 uW | cal bench, typical, schematic |
 
-The current-regulated supply of the plan's risk paragraph is therefore not adopted. It would
-also have been the wrong fallback. Holding the inverter current constant by lowering the OTA's
-own rail leaves about 0.6 V across the core at fast_hot, where the thresholds are about 100 mV
-lower, which is below the 85% output level that the held gain and THD rows need. If a later
-revision needs a current regulation loop, it must keep the OTA on full rails, for example by
-regulating the PMOS well bias (forward bias when slow).
+The current-regulated supply that was held in reserve in case they did not (Design review, cases 9
+and 12) is therefore not adopted. It would also have been the wrong fallback. Holding the inverter
+current constant by lowering the OTA's own rail leaves about 0.6 V across the core at fast_hot,
+where the thresholds are about 100 mV lower, which is below the 85% output level that the held
+gain and THD rows need. If a later revision needs a current regulation loop, it must keep the OTA
+on full rails, for example by regulating the PMOS well bias (forward bias when slow).
 
 ## What sets the bandwidth at slow_cold
 
@@ -66,3 +66,60 @@ size ratio and the step, and follows gm rather than the quiescent current. The t
 this matters: I/gm at L = 1 um is 2.7 times larger at fast_hot than at slow_cold, so a unit
 current proportional to the replica's current would have grown the step by about that much. The
 measured law is in Trim law.
+
+The unit gates are driven from a string of 32 equal rhigh units whose centre is AGND itself, so
+the on levels sit a step above and below the same AGND that sets the off level. Every switch in
+the gate path is long-channel, because a minimum switch near mid-rail is subthreshold at
+slow_cold (Trim unit gates that had not settled at the strobe).
+
+## Gain at the ends of the swing
+
+The DC gain falls toward the ends of the output range at every corner. The openloop bench holds
+both inputs at AGND and moves the output with a DC servo, and prints the gain at 15%, 50% and 85%
+of the supply. A scratch split of the same bench into the first stage (z over inm) and the output
+inverter (vout over z) shows where the gain goes (openloop and its split, schematic core):
+
+| Output level | 15% | 30% | 50% | 70% | 85% |
+|---|---|---|---|---|---|
+| First stage, typical (dB) | 15.5 | 15.3 | 15.3 | 15.2 | 15.1 |
+| Output inverter, typical (dB) | 15.7 | 37.2 | 39.2 | 37.7 | 27.0 |
+| First stage, fast_hot (dB) | 15.6 | 15.2 | 15.1 | 15.0 | 14.9 |
+| Output inverter, fast_hot (dB) | 9.1 | 21.4 | 35.7 | 33.0 | 13.9 |
+
+The first stage and the super-diode converter keep their gain across the range. The loss is in
+I5, whose overdrive is set by vdd/2 against its thresholds, so near a rail one of its devices
+leaves saturation, most at fast_hot where the thresholds are lowest. Node a rests 11 mV above
+AGND at fast_hot (startup bench, a_offset_mv, extracted core), which the calibration removes
+with the rest of the offset.
+
+Decision: the trip point is not centred by a regulated well bias. Centring the trip point would
+move node a and b back toward AGND, but it would not change the overdrive of I5 near a rail,
+which sets the loss. The swing-end gain is kept as sized, because every row it feeds holds at
+fast_hot on the extracted core: held-gain slope 0.9894 against 0.985, THD -46.8 dBc against
+-40 dBc and the largest held error 4.8 mV against 7.5 mV. The stretch THD of -50 dBc stays
+missed at fast_hot.
+
+## Output park switch
+
+S6 (4 um, NMOS at L = 1 um and PMOS at L = 0.3 um) ties vout to AGND while S5 is closed. It parks
+the 2 pF load within phi1 at every corner, which I5 alone cannot do at slow_cold, so x stays
+inside the rails at the start of every hold and the closed loop of a calibration reset cycle
+moves only by the offset.
+
+## Comparator
+
+The AGND-side input of the StrongARM reaches AGND through a long NMOS held on (0.15/6 um, about
+0.7 Mohm at typical) onto a 2 pF cap_cmim that matches the load on vout. The kit's rhigh was the
+first choice there and stopped some transients with timestep too small (Comparator offset from
+its own latch), so the long NMOS stays. The matching capacitor keeps the strobe's kickback common
+mode. The strongarm_tb block bench prints kick_split_mv, the largest change of the difference
+between the two input gates during the strobe:
+
+| Matching capacitor | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| 2 pF, as drawn | 1.97 mV | 1.00 mV | 3.54 mV |
+| 6 fF (w = l = 2 um) | 102 mV | 53 mV | 161 mV |
+
+Without the match the kickback splits the inputs by 50 to 160 mV and the comparator decides a
+1 mV input the wrong way at every corner (strongarm_tb, schematic; the smaller capacitor was run
+from a scratch copy of the cell), so the 2 pF stays.

@@ -13,16 +13,16 @@ flip-around stage moves by this shift over the feedback factor, about 1.13 times
 
 | Corner | Offset at code 0 (mV) | Range, sign set / clear (mV) | Mean step, sign set / clear (mV) | Smallest / largest step (mV) | Half unit, sign set / clear (mV) |
 |---|---|---|---|---|---|
-| typical | -2.73 | -35.9 / +38.4 | 1.16 / 1.24 | 1.06 / 1.36 | -0.68 / +0.59 |
-| slow_cold | -7.78 | -34.1 / +36.0 | 1.10 / 1.16 | 0.95 / 1.24 | -0.67 / +0.68 |
-| fast_hot | +3.92 | -40.3 / +41.3 | 1.30 / 1.33 | 1.25 / 1.42 | -0.74 / +0.68 |
+| typical | -2.70 | -35.7 / +38.4 | 1.15 / 1.24 | 1.05 / 1.36 | -0.67 / +0.59 |
+| slow_cold | -7.01 | -33.5 / +37.5 | 1.08 / 1.21 | 0.90 / 1.24 | -0.67 / +0.69 |
+| fast_hot | +3.93 | -40.0 / +41.4 | 1.29 / 1.34 | 1.24 / 1.43 | -0.74 / +0.68 |
 
-The law is close to linear on both signs at every corner, and the mean step moves by only 1.2
+The law is close to linear on both signs at every corner, and the mean step moves by only 1.15
 times between slow_cold and fast_hot, against the 2.7 times by which the inverter's I/gm moves.
-The range covers at least 34 mV on either sign at every corner, against the plan's 24 mV. The
-untrimmed offset spread has not been measured by a committed run yet, so the margin over 4 sigma
-of it is still open. The largest step leaves at most 0.71 mV at the input after rounding,
-0.80 mV at the held output.
+The range covers at least 33 mV on either sign at every corner, against a design target of 24 mV.
+The 96 draws of `make mismatch` ended at trim codes of magnitude 14 or less (the runs behind doc/mismatch.md),
+well inside the range, although 4 sigma of the untrimmed spread has not been computed from them. The largest step leaves at most 0.72 mV at the input after rounding,
+0.81 mV at the held output.
 
 The code-0 offsets come from the sg13_lv threshold skew at each corner and are the part that
 the start-up calibration removes.

@@ -1,7 +1,7 @@
 # Node a away from AGND at fast_hot
 
-At fast_hot, node a rests 11.6 mV above AGND (startup bench, schematic), while the plan asked
-for start-up to end with a within 5 mV of AGND. In a continuous hold the output also droops by
+At fast_hot, node a rests 11.6 mV above AGND (startup bench, schematic), while the design target
+is for start-up to end with a within 5 mV of AGND. In a continuous hold the output also droops by
 about 0.04 mV/us through the off-switch leakage at 85 C, so it never settles to 1 mV.
 
 Cause: at fast_hot the inverters trip at 0.46 V, so I2 needs node b 126 mV above AGND to balance
