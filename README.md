@@ -28,28 +28,31 @@ signoff/ota_core.toml`). The layout, its checks and its picture are described in
 ## Results
 
 Every bench simulates the extracted OTA core, with the sampler, the phase driver and the
-comparator as schematics with junction areas and estimated wire loads. signoff calls such a run
-"on the schematic" because part of it is still a schematic, except for the open-loop gain, which
-runs on the extracted core alone. The Run column names the run: M is `make mismatch` (its
-nominal and mismatch draws) and S is `signoff sim signoff/kettle_trim.toml openloop hold_loop
-diode_loop startup linearity thd` at the three corners, both on the extracted core and both run
-before reltol 1e-4 was set (Timestep too small on agnd at a clock edge).
+comparator as schematics with junction areas and estimated wire loads. signoff reports such a run
+as "on the schematic", because part of it is still a schematic. The open-loop gain runs on the
+extracted core alone. Figures marked CI come from the sign-off run that `make test`
+starts (the clean-clone run of .ci/run on the commit that added the drawn core), and the others
+from the runs named beside them.
 
 | Row | Limit | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| Offset after calibration, nominal draw | at most 2 mV | 0.16 mV | 0.14 mV | 1.42 mV | M |
-| Offset after calibration, 32 mismatch draws | at most 2 mV | 0.00 to 0.74 mV | 0.01 to 0.71 mV | 0.01 to 1.50 mV | M |
-| Calibration cycles from reset release | at most 16 | 14.99 | 14.99 | 14.99 | M |
-| Open-loop DC gain at mid-supply output | at least 40 dB | 54.5 dB | 58.6 dB | 50.8 dB | S |
-| Open-loop gain at 15% / 85% output | | 31.2 / 42.2 dB | 49.8 / 54.1 dB | 24.7 / 28.8 dB | S |
-| GBW into 2 pF | at least 0.5 MHz | 4.24 MHz | 1.03 MHz | 6.98 MHz | S |
-| Held-output gain, 15% to 85% | 0.985 to 1.0 | 0.9964 | 0.9986 | 0.9894 | S |
-| THD, 4 kHz at 70% of the supply, 2 pF | at most -40 dBc | -59.1 dBc | -54.9 dBc | -46.8 dBc | S |
-| Hold-loop phase margin, 1 / 2 / 5 pF | at least 50 deg | 61 / 73 / 82 deg | 64 / 75 / 83 deg | 60 / 72 / 82 deg | S |
-| Super-diode loop phase margin, x at AC ground | at least 50 deg | 60.7 deg | 52.4 deg | 70.0 deg | S |
-| Start-up settling after 90% of the supply | at most 50 us | 10.8 us | 10.8 us | 10.8 us | S |
-| Supply power after calibration | at most 40 uW | 28.1 uW | | | M |
-| Largest held-sample error, 15%, 50%, 85% | at most 7.5 mV | 1.77 mV | 0.51 mV | 4.81 mV | M |
+| Offset after calibration, nominal draw | at most 2 mV | 0.16 mV | 0.14 mV | 1.42 mV | CI, cal |
+| Offset after calibration, 8 mismatch draws | at most 2 mV | 0.00 to 0.71 mV | 0.19 to 0.59 mV | 0.01 to 1.22 mV | CI, cal |
+| Offset after calibration, 32 mismatch draws | at most 2 mV | 0.00 to 0.74 mV | 0.01 to 0.71 mV | 0.01 to 1.50 mV | make mismatch |
+| Calibration cycles from reset release | at most 16 | 14.99 | 14.99 | 14.99 | CI, cal |
+| Open-loop DC gain at mid-supply output | at least 40 dB | 54.5 dB | 58.6 dB | 50.8 dB | CI, openloop |
+| Open-loop gain at 15% / 85% output | | 31.2 / 42.2 dB | 49.8 / 54.1 dB | 24.7 / 28.8 dB | CI, openloop |
+| GBW into 2 pF | at least 0.5 MHz | 4.24 MHz | 1.03 MHz | 6.98 MHz | CI, openloop |
+| Held-output gain, 15% to 85% | 0.985 to 1.0 | 0.9964 | 0.9986 | 0.9893 | CI, linearity |
+| THD, 4 kHz at 70% of the supply, 2 pF | at most -40 dBc | -59.1 dBc | -54.9 dBc | -46.9 dBc | CI, thd |
+| Hold-loop phase margin, 1 / 2 / 5 pF | at least 50 deg | 61 / 73 / 82 deg | 64 / 75 / 83 deg | 60 / 72 / 82 deg | CI, hold_loop |
+| Super-diode loop phase margin, x at AC ground | at least 50 deg | 60.7 deg | 52.4 deg | 70.0 deg | CI, diode_loop |
+| Super-diode and hold loops together, at b | | 56.6 deg | 52.8 deg | 57.9 deg | CI, diode_loop |
+| Start-up settling after 90% of the supply | at most 50 us | 10.8 us | 10.8 us | 10.8 us | CI, startup |
+| Supply power after calibration | at most 40 uW | 28.1 uW | | | CI, cal |
+| Largest held-sample error, 15%, 50%, 85% | at most 7.5 mV | 1.76 mV | 0.52 mV | 4.81 mV | CI, cal |
+| Decision threshold referred to x | | 0.02 mV | 0.03 mV | 0.02 mV | CI, cal |
+| Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | CI, logic |
 | Trim step, mean of both signs (input-referred) | | 1.20 mV | 1.14 mV | 1.31 mV | make trimstep, schematic core |
 
 The stretch goal of -50 dBc THD is missed at fast_hot, where the output inverter loses gain
@@ -61,7 +64,13 @@ Outside CI, `make mismatch` ran the cal bench on 32 fixed-seed draws at each cor
 (doc/mismatch.md): every one of the 96 draws ended within 2 mV, the worst at 1.50 mV (fast_hot
 draw 10). `make crossings` ran the stage's benches at the crossings of the supply, temperature,
 process and passive ranges, with rail inputs and with AGND 10 mV off mid-supply
-(doc/crossings.md).
+(doc/crossings.md). Every row that applies there held, except the super-diode loop margin at fs,
+-20 C and 0.75 V (49.0 deg, listed in signoff/pending), and one linearity run at ff and -20 C
+stopped with timestep too small before reltol 1e-4 was set; rerun with it, that run gives a
+slope of 0.9948. With inputs at 2% and 98% of the supply x stays at least 42 mV inside the
+rails, while the held error there, outside the specified 15% to 85%, reaches 19.7 mV at fast_hot
+as the output nears the rail. With AGND 10 mV off mid-supply the offset after calibration stays
+at or below 0.72 mV.
 
 ## Commands
 
@@ -84,7 +93,7 @@ installs the pinned Debian packages and requirements.txt, then calls `make test`
 
 | Command | Wall time |
 |---|---|
-| `make test` | about 11 minutes on 8 cores, as of the last recorded run |
+| `make test` | about 40 minutes on 8 cores, as of the last recorded run |
 | `make run` | about 4 minutes on one core, as of the last recorded run |
 
 Other targets:

@@ -6,6 +6,7 @@ each on its nominal draw. The tables are signoff's own row tables of each run, c
 A row's Where column names the crossing corner or the locked corner it was run at. Every row is judged
 at every corner of its set, so rows that the specification holds at typical alone (power,
 function_typical) also show their figures at the crossings, and signoff exits 1 when they miss there.
+Slow and cold at 0.75 V is the locked corner slow_cold, which CI runs, so it is not repeated here.
 
 ## corners
 

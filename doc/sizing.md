@@ -30,9 +30,9 @@ slow_cold and the typical power budget close together with a self-biased core:
 
 | Figure | Value | Run |
 |---|---|---|
-| GBW into 2 pF, slow_cold | 0.749 MHz | openloop bench, slow_cold, schematic |
-| DC gain, slow_cold / typical / fast_hot | 58.8 / 54.5 / 50.8 dB | openloop bench, schematic |
-| Whole-stage supply power, typical, after calibration | 28.1 uW | cal bench, typical, schematic |
+| GBW into 2 pF, slow_cold | 0.749 MHz (first cut), 1.03 MHz (now) | openloop bench, slow_cold; schematic, then extracted core in CI |
+| DC gain, slow_cold / typical / fast_hot | 58.6 / 54.5 / 50.8 dB | openloop bench, extracted core, CI |
+| Whole-stage supply power, typical, after calibration | 28.1 uW | cal bench, typical, extracted core, CI |
 
 The current-regulated supply that was held in reserve in case they did not (Design review, cases 9
 and 12) is therefore not adopted. It would also have been the wrong fallback. Holding the inverter
