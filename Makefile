@@ -1,10 +1,12 @@
 # Kettle-Trim build and checks
 
 PYTHON ?= python3
+RUN ?= the sign-off runs of make test in this checkout
 # the whole stage last, so that its verdict ends the output
 CONFIGS := $(filter-out %.limits.toml signoff/kettle_trim.toml,$(wildcard signoff/*.toml)) signoff/kettle_trim.toml
 
-.PHONY: all setup rtl tables layout kit-lvs rules logic pytest test run trimstep cosim-smoke blocks mismatch crossings clean
+.PHONY: all setup rtl tables layout kit-lvs rules logic pytest test run trimstep cosim-smoke blocks mismatch crossings \
+	flow cmrr model datasheet clean
 
 all: rtl tables layout
 
@@ -76,6 +78,23 @@ crossings: setup rtl layout
 # trim law from code -31 to +31 at the three corners
 trimstep:
 	$(PYTHON) -m kettle_trim.trimstep
+
+# calibration logic through the stock OpenROAD flow, timed at slow and fast
+flow:
+	flow/run_flow.sh build/flow
+
+# converter CMRR against input common mode, recorded in doc/cmrr.md
+cmrr: setup
+	$(PYTHON) -m kettle_trim.cmrr
+
+# model bench with 64 transistor draws and the finer sweeps, recorded in doc/model.md
+model: setup rtl layout
+	signoff sim benches/model/long.toml model_long -j 3 --out build/model
+	$(PYTHON) -m kettle_trim.model_record build/model/spec/model_long
+
+# datasheet and its plots from the sign-off runs in build/signoff (run make test first)
+datasheet:
+	$(PYTHON) -m kettle_trim.datasheet --run "$(RUN)"
 
 # pending list first, so that the last line is the verdict of the last configuration
 test: setup all pytest rules

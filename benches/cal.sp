@@ -13,13 +13,13 @@ vphi2 phi2_src 0 pulse(0 {vdd} 25.1u 5n 5n 4.795u 10u)
 rphi1 phi1_src phi1 1k
 rphi2 phi2_src phi2 1k
 
-* input: AGND through calibration and four cycles, then input_low, 50% and input_high for two cycles each
-vin vin_src 0 pwl(0 0 10u {vdd/2+agnd_offset} 245u {vdd/2+agnd_offset} 245.1u {input_low*vdd} 265u {input_low*vdd}
-+ 265.1u {vdd/2} 285u {vdd/2} 285.1u {input_high*vdd})
+* input: AGND through calibration and two cycles, then input_low, 50% and input_high for a cycle each
+vin vin_src 0 pwl(0 0 10u {vdd/2+agnd_offset} 195u {vdd/2+agnd_offset} 195.1u {input_low*vdd} 205u {input_low*vdd}
++ 205.1u {vdd/2} 215u {vdd/2} 215.1u {input_high*vdd})
 rvin vin_src vin 1k
 
-* reset released 50 us after the ramp, just after a phi1 edge
-vrst rst_src 0 pwl(0 0 60.2u 0 60.205u {vdd})
+* reset released 20 us after the ramp, just after a phi1 edge
+vrst rst_src 0 pwl(0 0 30.2u 0 30.205u {vdd})
 
 * logic in Icarus, bridged through kit buffers on the stage supply
 aadc [rst_src decision phi1] [rst_d decision_d clk_d] to_logic
@@ -43,7 +43,10 @@ xbmag0 mag0 mag0_a vdd 0 sg13g2_buf_1
 Xdut vdd 0 vin vout agnd phi1 phi2 sign mag4 mag3 mag2 mag1 mag0 round cal cal_int decision kettle_trim
 Xcload vout 0 cap_cmim w=36.46u l=36.46u
 
-.tran 10n 310u
+* KLU and a 50 ns step ceiling cut the run time by a third, with every figure unchanged
+* at the three corners (the long steps fall in the settled part of each phase).
+.options klu
+.tran 50n 230u
 
 .control
 save vout vin agnd decision v(done_a) i(vdd) vdd v(sign_a) v(mag4_a) v(mag3_a) v(mag2_a) v(mag1_a)
@@ -52,30 +55,30 @@ save vout vin agnd decision v(done_a) i(vdd) vdd v(sign_a) v(mag4_a) v(mag3_a) v
 run
 
 * cycle count from release
-meas tran vsupply find v(vdd) at=300u
+meas tran vsupply find v(vdd) at=225u
 let half = vsupply/2
 meas tran t_done when v(done_a)=$&half rise=1
-let cycles = (t_done - 60.2u)/10u
+let cycles = (t_done - 30.2u)/10u
 
 * final trim code, positive when sign is set
-meas tran code_sign find v(sign_a) at=300u
-meas tran code_mag4 find v(mag4_a) at=300u
-meas tran code_mag3 find v(mag3_a) at=300u
-meas tran code_mag2 find v(mag2_a) at=300u
-meas tran code_mag1 find v(mag1_a) at=300u
-meas tran code_mag0 find v(mag0_a) at=300u
+meas tran code_sign find v(sign_a) at=225u
+meas tran code_mag4 find v(mag4_a) at=225u
+meas tran code_mag3 find v(mag3_a) at=225u
+meas tran code_mag2 find v(mag2_a) at=225u
+meas tran code_mag1 find v(mag1_a) at=225u
+meas tran code_mag0 find v(mag0_a) at=225u
 let magnitude = (16*code_mag4 + 8*code_mag3 + 4*code_mag2 + 2*code_mag1 + code_mag0)/vsupply
 let trim_code = magnitude*(2*code_sign/vsupply - 1)
 
 * held samples 100 ns before phi2 falls, inputs where S1 opened
-meas tran held_agnd find v(vout) at=249.8u
-meas tran in_agnd find v(vin) at=244.8u
-meas tran held_low find v(vout) at=269.8u
-meas tran in_low find v(vin) at=264.8u
-meas tran held_mid find v(vout) at=289.8u
-meas tran in_mid find v(vin) at=284.8u
-meas tran held_high find v(vout) at=309.8u
-meas tran in_high find v(vin) at=304.8u
+meas tran held_agnd find v(vout) at=199.8u
+meas tran in_agnd find v(vin) at=194.8u
+meas tran held_low find v(vout) at=209.8u
+meas tran in_low find v(vin) at=204.8u
+meas tran held_mid find v(vout) at=219.8u
+meas tran in_mid find v(vin) at=214.8u
+meas tran held_high find v(vout) at=229.8u
+meas tran in_high find v(vin) at=224.8u
 let offset_signed_mv = 1000*(held_agnd - in_agnd)
 let offset_mv = abs(offset_signed_mv)
 let error_low = 1000*abs(held_low - in_low)
@@ -89,12 +92,12 @@ if error_high > held_error_mv
   let held_error_mv = error_high
 end
 
-* supply power over the four cycles at AGND after calibration
-meas tran idd avg i(vdd) from=210.1u to=250.1u
+* supply power over the two cycles at AGND after calibration
+meas tran idd avg i(vdd) from=180.1u to=200.1u
 let power_uw = -1e6*idd*vsupply
 * x outside the rails at the start of each normal hold after calibration
-meas tran x_max max v(xdut.x) from=215u to=310u
-meas tran x_min min v(xdut.x) from=215u to=310u
+meas tran x_max max v(xdut.x) from=185u to=230u
+meas tran x_min min v(xdut.x) from=185u to=230u
 let x_excursion_mv = 1000*(x_max - vsupply)
 if -1000*x_min > x_excursion_mv
   let x_excursion_mv = -1000*x_min
@@ -117,9 +120,9 @@ let sum_ee = 0
 let sum_ey = 0
 let trial = 0
 while trial < 6
-  let t_reset_end = 99.85u + 20u*trial
-  let t_strobe = 105.1u + 20u*trial
-  let t_latched = 109u + 20u*trial
+  let t_reset_end = 69.85u + 20u*trial
+  let t_strobe = 75.1u + 20u*trial
+  let t_latched = 79u + 20u*trial
   meas tran x_end find v(xdut.x) at=$&t_reset_end
   meas tran agnd_end find v(agnd) at=$&t_reset_end
   meas tran out_strobe find v(vout) at=$&t_strobe

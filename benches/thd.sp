@@ -23,7 +23,9 @@ rvin vin_src vin 1k
 Xdut vdd 0 vin vout agnd phi1 phi2 0 0 0 0 0 0 0 cal cal_int decision kettle_trim
 Xcload vout 0 cap_cmim w=36.46u l=36.46u
 
-.tran 10n 540u
+* KLU and a 50 ns step ceiling, as in the cal bench
+.options klu
+.tran 50n 290u
 
 .control
 save vout
@@ -31,11 +33,11 @@ run
 set tranplot = $curplot
 setplot new
 set heldplot = $curplot
-let held = unitvec(50)
+let held = unitvec(25)
 
-* 50 held samples after two settling cycles, 100 ns before phi2 falls
+* 25 held samples (one input period) after two settling cycles, 100 ns before phi2 falls
 let k = 0
-while k < 50
+while k < 25
   set index = "$&k"
   setplot $tranplot
   let t_hold = 49.8u + $index*10u

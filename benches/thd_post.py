@@ -14,8 +14,8 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise ValueError("SIGNOFF_DIR is not set")
-    samples = read_samples(Path(folder) / "held.txt", count=50)
-    print(f"thd_dbc = {thd_dbc(samples, fundamental_bin=2):.3f}")
+    samples = read_samples(Path(folder) / "held.txt", count=25)
+    print(f"thd_dbc = {thd_dbc(samples, fundamental_bin=1):.3f}")
 
 
 if __name__ == "__main__":

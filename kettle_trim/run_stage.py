@@ -31,7 +31,8 @@ def stage_deck(corner):
     control = (".control\nsave " + " ".join(SIGNALS) + "\nrun\n"
                "wrdata stage.txt " + " ".join(SIGNALS) + "\n.endc\n.end\n")
     body = re.sub(r"\.control.*", control, body, flags=re.S)
-    return "\n".join([title, ngspice.header(corner), f".include {ngspice.CELLS}", body])
+    levels = ngspice.ROOT / "benches" / "levels.param"
+    return "\n".join([title, ngspice.header(corner), f".include {levels}", f".include {ngspice.CELLS}", body])
 
 
 def read_waveforms(path):

@@ -80,3 +80,10 @@ def test_waveforms_round_trip(tmp_path):
     np.savetxt(tmp_path / "short.txt", np.column_stack(columns[:-2]))
     with pytest.raises(ValueError):
         run_stage.read_waveforms(tmp_path / "short.txt")
+
+
+def test_stage_deck_includes_bench_levels():
+    deck = run_stage.stage_deck(run_stage.ngspice.corners()["typical"])
+    levels = run_stage.ngspice.ROOT / "benches" / "levels.param"
+    assert f".include {levels}" in deck
+    assert deck.index(f".include {levels}") < deck.index("agnd_offset")

@@ -15,6 +15,7 @@ CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
 LENGTH = 50
 FUNDAMENTAL = 2
+RECORD = 25
 
 
 def held(tones, length=LENGTH, offset=0.4):
@@ -104,9 +105,9 @@ def test_nan_sample_is_rejected():
 
 # read sample files
 def test_checked_in_case_reads_minus_40():
-    samples = read_samples(CASES / "held_h3_40dbc.txt")
-    assert len(samples) == LENGTH
-    assert thd_dbc(samples) == pytest.approx(-40.0, abs=0.1)
+    samples = read_samples(CASES / "held_h3_40dbc.txt", count=RECORD)
+    assert len(samples) == RECORD
+    assert thd_dbc(samples, fundamental_bin=1) == pytest.approx(-40.0, abs=0.1)
 
 
 def test_cases_match_their_generator(tmp_path):
@@ -125,12 +126,12 @@ def test_missing_file_fails(tmp_path):
 
 def test_truncated_file_fails():
     with pytest.raises(ValueError, match="truncated"):
-        read_samples(CASES / "held_truncated.txt")
+        read_samples(CASES / "held_truncated.txt", count=RECORD)
 
 
 def test_garbled_line_fails():
     with pytest.raises(ValueError, match="cannot read"):
-        read_samples(CASES / "held_garbled.txt")
+        read_samples(CASES / "held_garbled.txt", count=RECORD)
 
 
 def test_extra_samples_fail(tmp_path):
@@ -166,7 +167,8 @@ def test_post_fails_on_bad_input(tmp_path, case):
 
 
 def test_post_fails_on_swapped_fundamental(tmp_path):
-    write_wrdata(tmp_path / "held.txt", held([(3, 0.28, 0.0)]))
+    write_wrdata(tmp_path / "held.txt", held([(2, 0.28, 0.0)], length=RECORD))
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "thd_dbc" not in result.stdout
+    assert "largest tone" in result.stderr

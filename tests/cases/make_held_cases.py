@@ -7,18 +7,18 @@ from pathlib import Path
 
 import numpy as np
 
-LENGTH = 50
+LENGTH = 25
 OFFSET_V = 0.4
-TONES = ((2, 0.28, 0.3), (6, 0.0028, 1.1))
+TONES = ((1, 0.28, 0.3), (3, 0.0028, 1.1))
 FIRST_S = 2.0095e-5
 PERIOD_S = 1e-5
-TRUNCATED_LINES = 31
-GARBLED_INDEX = 17
-GARBLED_LINE = " 1.90950000e-04\t4.1234e-0x\t"
+TRUNCATED_LINES = 16
+GARBLED_INDEX = 9
+GARBLED_LINE = " 1.10095000e-04\t4.1234e-0x\t"
 
 
 def samples():
-    """Return the 50 coherent samples of a 0.28 V sine at bin 2 with its third harmonic at -40 dBc."""
+    """Return the 25 coherent samples of a 0.28 V sine at bin 1 with its third harmonic at -40 dBc."""
     n = np.arange(LENGTH)
     return OFFSET_V + sum(amplitude * np.sin(2 * np.pi * frequency * n / LENGTH + phase)
                           for frequency, amplitude, phase in TONES)

@@ -1,0 +1,86 @@
+Kettle-Trim trim: OTA input offset at each trim bit, the half unit and full scale
+.include $ROOT/spice/ota_core.spice
+
+* supplies and references
+vdd vdd 0 {vdd}
+vmid mid 0 {vdd/2}
+ragnd mid agnd 1k
+XCAGND agnd 0 cap_cmim w=115.3u l=115.3u $ 20 pF of on-chip AGND decoupling
+
+* code from static sources, reset switches open
+vsign sign 0 0
+vmag4 mag4 0 0
+vmag3 mag3 0 0
+vmag2 mag2 0 0
+vmag1 mag1 0 0
+vmag0 mag0 0 0
+vround round 0 0
+xdut inm agnd agnd out b b 0 vdd sign mag4 mag3 mag2 mag1 mag0 round vdd 0 ota_core
+cload out 0 2p
+
+* servo holds out at AGND through inm
+* The input that it needs is the OTA's offset at X for the code applied.
+eservo servo 0 out agnd 1
+eshift shifted agnd servo 0 1
+lservo shifted inm 1e9
+
+.control
+op
+let supply = v(vdd)
+set high = $&supply
+let offset = v(inm) - v(agnd)
+let offset_mv = 1000*offset
+set offset_mv = $&offset_mv
+
+* one magnitude bit at a time, sign set and clear
+foreach sign 1 0
+  let level = $sign*$high
+  alter vsign dc = $&level
+  set side = clear
+  if $sign = 1
+    set side = set
+  end
+  foreach bit 0 1 2 3 4
+    alter vmag{$bit} dc = $high
+    op
+    let shift_mv = 1000*(v(inm) - v(agnd)) - $offset_mv
+    echo "bit{$bit}_{$side}_mv = $&shift_mv"
+    alter vmag{$bit} dc = 0
+  end
+end
+
+* half unit alone, sign set and clear
+alter vround dc = $high
+alter vsign dc = $high
+op
+let shift_mv = 1000*(v(inm) - v(agnd)) - $offset_mv
+echo "half_set_mv = $&shift_mv"
+alter vsign dc = 0
+op
+let shift_mv = 1000*(v(inm) - v(agnd)) - $offset_mv
+echo "half_clear_mv = $&shift_mv"
+
+* full scale with the half unit, sign clear then set
+foreach bit 0 1 2 3 4
+  alter vmag{$bit} dc = $high
+end
+op
+let full_clear_mv = 1000*(v(inm) - v(agnd)) - $offset_mv
+set full_clear_mv = $&full_clear_mv
+alter vsign dc = $high
+op
+let full_set_mv = 1000*(v(inm) - v(agnd)) - $offset_mv
+set full_set_mv = $&full_set_mv
+
+* range is the smaller reach from code 0, step its mean over 31.5 units
+let trim_range_mv = abs($full_set_mv)
+if abs($full_clear_mv) < trim_range_mv
+  let trim_range_mv = abs($full_clear_mv)
+end
+let trim_step_mv = (abs($full_set_mv) + abs($full_clear_mv))/63
+echo "trim_offset_mv = $offset_mv"
+echo "full_set_mv = $full_set_mv"
+echo "full_clear_mv = $full_clear_mv"
+print trim_range_mv trim_step_mv
+.endc
+.end

@@ -1,0 +1,386 @@
+"""Datasheet from a sign-off run."""
+
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("typical", "slow_cold", "fast_hot")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+SOURCES = {"configured": "extracted", "layout": "extracted", "schematic": "extracted core, other blocks schematic"}
+
+
+def log(text):
+    print(f"datasheet: {text}", flush=True)
+
+
+def read_figures(path):
+    """Return the 'name = number' figures of a run log; a missing log raises FileNotFoundError."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no run log")
+    found = {}
+    for line in path.read_text().splitlines():
+        if (match := FIGURE.match(line)):
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def read_values(path):
+    """Return {row: [(where, value, unit, netlist)]} from a sign-off values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no values table")
+    rows = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise ValueError(f"{path}: unexpected columns {reader.fieldnames}")
+        for record in reader:
+            value = float(record["value"])
+            if not math.isfinite(value):
+                raise ValueError(f"{path}: row {record['row']} holds {record['value']}")
+            rows.setdefault(record["row"], []).append((record["where"], value, record["unit"], record["netlist"]))
+    return rows
+
+
+def worst(entries, corner, row):
+    """Return the worst value of a row at a corner, over its samples and load points."""
+    values = [value for where, value, _, _ in entries if where.split()[0] == corner]
+    if not values:
+        return None
+    low, high = row.get("min"), row.get("max")
+    if high is not None and low is None:
+        return max(values)
+    if low is not None and high is None:
+        return min(values)
+    return min(values, key=lambda value: min(value - low, high - value))
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}{unit}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}{unit}")
+    return ", ".join(parts) + (" (stretch)" if row.get("stretch") else "")
+
+
+def number(value, digits=3):
+    if value is None:
+        return "not run"
+    return f"{value:.{digits}g}"
+
+
+def rows_of(config):
+    """Return the [[spec]] rows of a configuration and its includes, in order."""
+    with open(config, "rb") as handle:
+        table = tomllib.load(handle)
+    rows = []
+    include = table.get("include")
+    if include:
+        rows.extend(rows_of(ROOT / include))
+    rows.extend(table.get("spec", []))
+    return rows
+
+
+def plot_all(model_folders, cal_offsets, doc):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    colours = {"typical": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+
+    # held-sample spectrum of the model's long record
+    figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=100)
+    for corner, folder in model_folders.items():
+        data = np.loadtxt(folder / "model_spectrum.csv", delimiter=",", skiprows=1)
+        axis.plot(data[:, 0] / 1e3, data[:, 1], color=colours[corner], lw=0.8, label=corner)
+    axis.set_xlabel("frequency (kHz)")
+    axis.set_ylabel("power (dBc)")
+    axis.set_ylim(-140, 5)
+    axis.set_title("Held samples, 4 kHz at 70% of the supply, model, 1000 samples", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(doc / "datasheet_spectrum.png")
+    plt.close(figure)
+
+    # THD against amplitude
+    figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=100)
+    for corner, folder in model_folders.items():
+        data = np.loadtxt(folder / "model_thd_amplitude.csv", delimiter=",", skiprows=1)
+        axis.plot(200 * data[:, 0], data[:, 1], "o-", ms=3, color=colours[corner], label=corner)
+    axis.axhline(-40, color="k", lw=0.8, ls="--")
+    axis.set_xlabel("input, peak to peak (% of the supply)")
+    axis.set_ylabel("THD (dBc)")
+    axis.set_title("THD of held samples at 4 kHz, model", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(doc / "datasheet_thd_amplitude.png")
+    plt.close(figure)
+
+    # trimmed-offset histogram
+    figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=100)
+    bins = np.linspace(0, 2.0, 41)
+    for corner, folder in model_folders.items():
+        data = np.loadtxt(folder / "model_offset_draws.csv", delimiter=",", skiprows=1)
+        axis.hist(data, bins=bins, histtype="step", color=colours[corner], label=f"{corner}, model")
+        for value in cal_offsets.get(corner, []):
+            axis.axvline(value, color=colours[corner], lw=0.6, alpha=0.6)
+    axis.axvline(2.0, color="k", lw=0.8, ls="--")
+    axis.set_xlabel("trimmed offset at the held output (mV)")
+    axis.set_ylabel("model draws")
+    axis.set_title("10,000 model draws; lines are the transistor draws of the cal bench", fontsize=9)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(doc / "datasheet_offset.png")
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--signoff", type=Path, default=ROOT / "build" / "signoff",
+                        help="folder that holds the kettle_trim and ota_core sign-off runs")
+    parser.add_argument("--run", required=True, help="words that name the run, for the page")
+    parser.add_argument("--doc", type=Path, default=ROOT / "doc")
+    arguments = parser.parse_args(argv)
+    spec = arguments.signoff / "kettle_trim" / "spec"
+    core = arguments.signoff / "ota_core"
+
+    log(f"reading {spec}")
+    values = read_values(spec / "values.csv")
+    rows = rows_of(ROOT / "signoff" / "kettle_trim.toml")
+    figures = {(bench, corner): read_figures(spec / bench / corner / log_name)
+               for bench, log_name in (("cal", "run.log"), ("model", "command.log"), ("trim", "run.log"),
+                                       ("openloop", "run.log"), ("linearity", "run.log"))
+               for corner in CORNERS}
+    flow_logs = sorted((spec / "flow").glob("*/command.log"))
+    if len(flow_logs) != 1:
+        raise FileNotFoundError(f"{spec / 'flow'}: expected one flow run, found {len(flow_logs)}")
+    flow = read_figures(flow_logs[0])
+    core_figures = read_figures_json(core / "report.json")
+    cal_offsets = {corner: [value for where, value, _, _ in values.get("offset_trimmed_mismatch", [])
+                            if where.split()[0] == corner] for corner in CORNERS}
+    model_folders = {corner: spec / "model" / corner for corner in CORNERS}
+
+    # rows of the specification
+    table = ["| Row | Limit | typical | slow_cold | fast_hot | Source | Bench |",
+             "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        entries = values.get(row["name"], [])
+        cells = [number(worst(entries, corner, row), 4) if (not row.get("corners") or corner in row["corners"])
+                 else "" for corner in CORNERS]
+        netlists = {netlist for _, _, _, netlist in entries}
+        bench = row["figure"].split(".")[0]
+        source = "model" if bench == "model" else "logic" if bench in ("logic", "flow") else \
+            ", ".join(sorted(SOURCES.get(netlist, netlist) for netlist in netlists)) or "not run"
+        table.append(f"| {row['about']} | {limit_text(row)} | {' | '.join(cells)} | {source} | {bench} |")
+
+    def per_corner(bench, name, digits=3, scale=1.0):
+        return " | ".join(number(figures[bench, corner].get(name) * scale
+                                 if figures[bench, corner].get(name) is not None else None, digits)
+                          for corner in CORNERS)
+
+    text = PAGE.format(
+        run=arguments.run,
+        rows="\n".join(table),
+        core_area=number(core_figures.get("ota_core.area_um2"), 5),
+        logic_area=number(flow.get("logic_area_um2"), 4),
+        setup=number(flow.get("setup_slack_ns"), 5), hold=number(flow.get("hold_slack_ns"), 3),
+        violations=number(flow.get("route_violations"), 3),
+        power=per_corner("cal", "power_uw"),
+        untrimmed=per_corner("trim", "trim_offset_mv"),
+        untrimmed_sigma=per_corner("model", "untrimmed_sigma_mv"),
+        trimmed=per_corner("cal", "offset_mv"),
+        trimmed_model=per_corner("model", "offset_nominal_mv"),
+        p99=per_corner("model", "offset_p99_mv"),
+        step=per_corner("trim", "trim_step_mv"),
+        trim_range=per_corner("trim", "trim_range_mv"),
+        ktc=per_corner("model", "ktc_uv_rms"),
+        ota_noise=per_corner("model", "ota_noise_uv_rms"),
+        ota_noise_10hz=per_corner("model", "ota_noise_from_10hz_uv_rms"),
+        total_noise=per_corner("model", "total_noise_uv_rms"),
+        thd_model=per_corner("model", "thd_model_dbc"),
+        thd_transistor=per_corner("model", "thd_transistor_dbc"),
+        held_gain_model=per_corner("model", "held_gain", 5),
+        held_gain=per_corner("linearity", "slope", 5),
+        gain_low=per_corner("openloop", "gain_low_db"),
+        gain_high=per_corner("openloop", "gain_high_db"),
+        slew=per_corner("model", "slew_v_per_us"),
+        cs=per_corner("model", "cs_pf", 4),
+        cp=per_corner("model", "cp_ff"),
+        track=per_corner("model", "track_tau_max_ns"),
+        cal_draws=" | ".join(f"{max(cal_offsets[corner]):.3g}" if cal_offsets[corner] else "not run"
+                             for corner in CORNERS),
+    )
+    arguments.doc.mkdir(parents=True, exist_ok=True)
+    (arguments.doc / "datasheet.md").write_text(text)
+    log(f"wrote {arguments.doc / 'datasheet.md'}")
+    plot_all(model_folders, cal_offsets, arguments.doc)
+    log("wrote datasheet_spectrum.png, datasheet_thd_amplitude.png and datasheet_offset.png")
+    return 0
+
+
+def read_figures_json(path):
+    import json
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no sign-off report")
+    figures = json.loads(path.read_text()).get("figures")
+    if not isinstance(figures, dict):
+        raise ValueError(f"{path}: no figures")
+    return figures
+
+
+PAGE = """<!-- Generated by kettle_trim/datasheet.py (make datasheet) from a sign-off run; edit the generator, not this page. -->
+# Kettle-Trim datasheet
+
+Kettle-Trim is a self-calibrating switched-capacitor track-and-hold buffer for a 0.8 V sensor
+interface in IHP SG13G2. It samples its input rail to rail on a 1 pF cap_cmim capacitor while phi1
+is high, then flips the capacitor around an inverter-based OTA while phi2 is high, so the held
+output repeats the sampled input into the 2 pF sampling capacitor of your ADC. The OTA is not
+autozeroed. At power-up a successive-approximation search sets a 6-bit sign-magnitude current
+trim that removes its offset, and the stage then runs without further calibration.
+
+Every figure on this page comes from {run}. Rows marked "extracted core, other blocks schematic"
+simulate the drawn and extracted OTA core with the sampler, the phase driver and the comparator
+as schematics. Model figures come from kettle_trim/model.py, fitted at each corner to block
+simulations of the same netlists.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 0.75 to 0.85 V |
+| vin | input | signal, rail to rail |
+| vout | output | held sample, into up to 5 pF |
+| agnd | input | mid-supply reference, from a source of about 1 kohm with on-chip decoupling |
+| phi1, phi2 | input | nonoverlapping 100 kHz phases, track on phi1 and hold on phi2 |
+| cal, cal_int | input | calibration mode and its reset or integrate cycle, from cal_seq |
+| sign, mag4 to mag0, round | input | trim code, from cal_seq |
+| decision | output | comparator result, vout against agnd, latched in each hold |
+
+The calibration sequencer cal_seq (rtl/cal_seq.sv) runs on phi1 and takes decision in. Its outputs
+drive the stage through kit buffers on the stage supply.
+
+## Operation
+
+In track, S1 connects vin to the bottom plate p of Cs and S2 holds the top plate x, the OTA
+input, at AGND, while S5 and S6 park the output stage at AGND. In hold, S3 connects p to vout, so
+Cs closes the loop around the OTA, which drives vout until x returns to AGND. Take the held sample
+at the end of phi2 (the benches read it 100 ns before phi2 falls).
+
+## Calibration
+
+Release cal_seq's rst_n after the supply and AGND have settled (the self-biased core settles
+within 11 us of the supply reaching 90%). In calibration the stage takes AGND in place of vin, and
+cal_seq runs the OTA open loop for one
+sign decision and five magnitude bits, two phi1 cycles each: a reset cycle that returns x and vout
+to AGND and an integrate cycle at whose end the comparator decides. A bit is kept while the
+decision matches the sign. After the last bit the half unit (round) is added and done rises, 15
+cycles after the release. The code stays until the next power-up.
+
+## Specification rows
+
+Each figure is the worst at its corner, over the mismatch draws and load points that the row
+names. Corners: typical is tt, 0.8 V, 27 C; slow_cold is ss, 0.75 V, -20 C, with slow passives;
+fast_hot is ff, 0.85 V, 85 C, with fast passives.
+
+{rows}
+
+## Offset before and after trim
+
+| Figure | typical | slow_cold | fast_hot | Source |
+|---|---|---|---|---|
+| Untrimmed OTA offset at x, nominal (mV) | {untrimmed} | trim bench, extracted |
+| Untrimmed offset, sigma over 16 draws (mV) | {untrimmed_sigma} | model bench, extracted |
+| Trimmed held offset, nominal (mV) | {trimmed} | cal bench |
+| Trimmed held offset, nominal, model (mV) | {trimmed_model} | model |
+| Trimmed held offset, worst of 8 draws (mV) | {cal_draws} | cal bench |
+| Trimmed held offset met by 99% of 10,000 draws (mV) | {p99} | model |
+| Trim step, mean of both signs at x (mV) | {step} | trim bench, extracted |
+| Trim range, weaker sign at x (mV) | {trim_range} | trim bench, extracted |
+
+![Trimmed offset](datasheet_offset.png)
+
+The model draws take the untrimmed offset, each trim bit and the comparator offset from normal
+distributions whose means and spreads come from the model bench's own fixed-seed transistor draws
+(16 for the trim law, 8 for the comparator). The hold-phase offset (charge injection and leakage)
+is the nominal one in every draw. The trim law at every code is in trim_step.md.
+
+## Linearity and distortion
+
+| Figure | typical | slow_cold | fast_hot | Source |
+|---|---|---|---|---|
+| THD, 4 kHz at 70% of the supply (dBc) | {thd_transistor} | thd record, transistors |
+| THD, same record (dBc) | {thd_model} | model |
+| Held gain, 15% to 85% | {held_gain} | linearity bench |
+| Held gain, 15% to 85% | {held_gain_model} | model |
+| Open-loop gain at 15% output (dB) | {gain_low} | openloop, extracted |
+| Open-loop gain at 85% output (dB) | {gain_high} | openloop, extracted |
+| Slew rate in hold (V/us) | {slew} | model bench, stage run |
+| Largest track time constant (ns) | {track} | model bench, extracted |
+| Cs (pF) | {cs} | model bench |
+| Parasitic capacitance at x (fF) | {cp} | model bench, extracted |
+
+Distortion comes from the OTA's gain falling toward the ends of the output range and, at
+slow_cold, from the track switches, whose resistance rises near mid-supply. The model holds both.
+
+![Held-sample spectrum](datasheet_spectrum.png)
+
+![THD against amplitude](datasheet_thd_amplitude.png)
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so these figures
+are an estimate: a .noise run of the stage frozen in hold, integrated from 10 kHz to 100 MHz,
+added in power to kT/C on Cs. Below 10 kHz the input gate leakage integrated on x dominates the
+.noise result, and that part does not build up in a stage that resets x every cycle. The
+integral from 10 Hz is listed as well.
+
+| Figure (uV rms) | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| kT/C on Cs | {ktc} |
+| OTA in hold, 10 kHz to 100 MHz | {ota_noise} |
+| OTA in hold, 10 Hz to 100 MHz | {ota_noise_10hz} |
+| Total, estimate | {total_noise} |
+
+## Power and area
+
+| Figure | typical | slow_cold | fast_hot | Source |
+|---|---|---|---|---|
+| Supply power after calibration (uW) | {power} | cal bench |
+
+The specification states power at typical only. The drawn OTA core with its trim DAC measures
+{core_area} um2 (ota_core.area_um2 of the ota_core sign-off). The calibration logic, routed by the
+kit's stock OpenROAD flow, holds {logic_area} um2 of cells, with setup slack {setup} ns, hold
+slack {hold} ns and {violations} routing violations at the kit's slow and fast Liberty corners
+with a 5% derate. Those corners lie at 1.08 to 1.32 V, so the margin at 0.75 V is an estimate from
+the project's transistor-level cell delays (logic_flow.md).
+
+![OTA core layout](ota_core_layout.png)
+
+## Converter
+
+The super-diode converter holds its common-mode rejection where a conventional inverter converter
+of the same sizes does not (cmrr.md, schematic, typical).
+
+![CMRR against input common mode](cmrr.png)
+"""
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (OSError, ValueError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,73 @@
+"""Datasheet readers."""
+
+import pytest
+
+from kettle_trim import datasheet
+
+ROW_MAX = {"max": 2}
+ROW_MIN = {"min": 50}
+ROW_BAND = {"min": 0.985, "max": 1.0}
+
+
+def entries(*pairs):
+    return [(where, value, "mV", "schematic") for where, value in pairs]
+
+
+# worst value per corner
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_max_row_is_the_largest(order):
+    values = entries(("typical sample 1", 0.4), ("typical sample 2", 1.2), ("fast_hot", 3.0))[::order]
+    assert datasheet.worst(values, "typical", ROW_MAX) == 1.2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_min_row_is_the_smallest(order):
+    values = entries(("slow_cold cload=1p", 64.0), ("slow_cold cload=5p", 83.0))[::order]
+    assert datasheet.worst(values, "slow_cold", ROW_MIN) == 64.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_band_is_nearest_an_edge(order):
+    values = entries(("typical", 0.9893), ("typical sample 1", 0.9986))[::order]
+    assert datasheet.worst(values, "typical", ROW_BAND) == 0.9986
+
+
+def test_corner_without_values_is_not_run():
+    assert datasheet.worst(entries(("typical", 1.0)), "fast_hot", ROW_MAX) is None
+    assert datasheet.number(None) == "not run"
+
+
+# run files
+def test_missing_values_table_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_garbled_value_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\noffset_trimmed,typical,0.1x6,mV,schematic\n")
+    with pytest.raises(ValueError):
+        datasheet.read_values(path)
+
+
+def test_wrong_columns_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,value\noffset_trimmed,0.16\n")
+    with pytest.raises(ValueError, match="columns"):
+        datasheet.read_values(path)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        datasheet.read_figures(tmp_path / "run.log")
+
+
+def test_log_figures_skip_other_lines(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("Doing analysis at TEMP = 27\npower_uw = 2.81e+01\nx = 1 at=2\n")
+    assert datasheet.read_figures(path) == {"power_uw": 28.1}
+
+
+def test_limits_read_as_words():
+    assert datasheet.limit_text({"min": 0.985, "max": 1.0}) == "at least 0.985, at most 1"
+    assert datasheet.limit_text({"max": -50, "unit": "dBc", "stretch": True}) == "at most -50 dBc (stretch)"

@@ -67,6 +67,9 @@ signoff ties to ground through 1e15 ohm.
 | Planted layout fault input_pair_gates_abab (ABAB gate order in the input quad) | caught by the LVS |
 | LU.b and wide-metal spacing, own measurement (`make rules`) | farthest N+ 8.46 um from a substrate tie; no line wide enough to trigger a wide-metal rule |
 
+The row below comes from the clean-clone run of `signoff run signoff/ota_core.toml` in CI on the
+commit that added the drawn core.
+
 | Row, on the extraction | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
 | core_dc_gain, open-loop DC gain into 2 pF | at least 40 dB | 54.5 dB | 58.6 dB | 50.8 dB |

@@ -16,4 +16,4 @@ vout at AGND within phi1 at every corner. The closed loop of a reset cycle then 
 the offset. On the same eight slow_cold draws the worst offset fell from 6.05 to 0.59 mV
 (`signoff sim signoff/kettle_trim.toml cal --corner slow_cold --samples 8`, schematic core), and
 x now stays at least 130 mV inside the rails after calibration (figure x_excursion_mv of the cal
-bench, extracted core).
+bench, extracted core, in the clean-clone CI run on the commit that added the drawn core).

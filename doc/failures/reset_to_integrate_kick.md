@@ -11,4 +11,5 @@ threshold referred to x sat near -0.9 mV, about 0.7 of a step.
 Fix: in calibration S2 and S4 now close as phi2 falls, and S3 opens four delay stages later, so
 x is held at AGND before the loop is opened. The cal bench fits the output at each strobe
 against the trial's offset at x and prints the zero crossing as x_threshold_mv. It is 0.03 mV at
-slow_cold and 0.02 mV at fast_hot (cal bench, nominal draw, extracted core).
+slow_cold and 0.02 mV at fast_hot (cal bench, nominal draw, extracted core, in the clean-clone CI run on the commit that added the
+drawn core).
