@@ -10,8 +10,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SIZE = {
     "pair_n": (1.0, 1.0),    # I1, I1', I2, I2', two fingers each
     "pair_p": (16.0, 1.0),   # four fingers each
-    "aux_n": (0.15, 1.0),    # I3, I4, I4', I3'
+    "aux_n": (0.15, 1.0),    # I3, I4
     "aux_p": (0.5, 0.5),
+    "auxr_n": (0.15, 1.3),   # I4', I3'
+    "auxr_p": (0.5, 0.65),
     "load_n": (0.3, 1.5),    # I6
     "load_p": (3.2, 1.0),
     "loadr_n": (0.15, 1.5),  # I6'
@@ -275,8 +277,9 @@ def core():
         pair = ["a"] + [rail, "z", rail, "a"] * (fingers // 2)
         crossed = ["inm", "inp", "inp", "inm"] * (fingers // 2)
         switch = "rst" if kind == "n" else "rst_b"
-        aux = [mos(kind, SIZE["aux_" + kind], [gate], [rail, drain])
-               for gate, drain in (("a", "n3"), ("agnd", "bo"), ("n3", "n3"), ("n3", "bo"))]
+        aux = [mos(kind, SIZE[size + kind], [gate], [rail, drain])
+               for size, gate, drain in (("aux_", "a", "n3"), ("auxr_", "agnd", "bo"), ("aux_", "n3", "n3"),
+                                         ("auxr_", "n3", "bo"))]
         loads = [tap(kind), mos(kind, SIZE["loadr_" + kind], ["z"], ["z", rail]),
                  mos(kind, SIZE["load_" + kind], ["a"], ["a", rail]), tap(kind),
                  mos(kind, SIZE["pair_" + kind], ["b"] * 2 * fingers, pair, fingers), tap(kind),

@@ -9,14 +9,16 @@ XMP2R z b vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17
 * aux amplifier I3, I4 (diode), I4', I3' from node a to bo
 * Its gm against the I2 gates on b sets the loop's unity-gain frequency, about 5 times the hold
 * crossover at 1 pF. Short channels keep the pole at n3 well above that frequency.
+* I4' and I3' are 1.3 times longer than I4 and I3, which lowers the loop's crossover away from the
+* poles at a and n3 without loading a. Both keep the same ratio, so bo still balances at a = agnd.
 XMN3 n3 a vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum width, a fifth of I1's NMOS current
 XMP3 n3 a vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ short channel keeps the n3 pole fast
 XMN4 n3 n3 vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ equal to I3, diode load
 XMP4 n3 n3 vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ equal to I3
-XMN4R bo n3 vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ equal to I4
-XMP4R bo n3 vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ equal to I4
-XMN3R bo agnd vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ equal to I3
-XMP3R bo agnd vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ equal to I3
+XMN4R bo n3 vss vss sg13_lv_nmos w=0.15u l=1.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ I4 at 1.3 times the length, slower loop
+XMP4R bo n3 vdd vdd sg13_lv_pmos w=0.5u l=0.65u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ I4 at 1.3 times the length, slower loop
+XMN3R bo agnd vss vss sg13_lv_nmos w=0.15u l=1.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ equal to I4', balances bo
+XMP3R bo agnd vdd vdd sg13_lv_pmos w=0.5u l=0.65u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ equal to I4', balances bo
 
 * I6 and I6', diode loads on a and z
 * I6' sets the first-stage gain near 7, which lifts the pole at z above 5 times the hold crossover.

@@ -28,7 +28,7 @@ centre. The shorted dummies at the row ends have their gates on the rail.
 
 The input pair is interleaved in common centroid, I1 and I1' as two 0.5 um NMOS fingers each (ABBA)
 and four 4 um PMOS fingers each (ABBAABBA). I2 and I2' are interleaved in the same way. The aux
-inverters are placed as matched pairs, I3 beside I3' and I4 beside I4', all in the same
+inverters are placed in pairs, I3 beside I3' and I4 beside I4' (the primed devices 1.3 times longer), all in the same
 orientation, and the four NMOS sit beside the four PMOS so that n3 and bo stay short.
 
 Substrate ties run in every NMOS run and well ties in every PMOS run. The farthest N+ lies 8.5 um
