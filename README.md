@@ -94,7 +94,7 @@ installs the pinned Debian packages and requirements.txt, then calls `make test`
 | Command | Wall time |
 |---|---|
 | `make test` | about 40 minutes on 8 cores, as of the last recorded run |
-| `make run` | about 4 minutes on one core, as of the last recorded run |
+| `make run` | about 2.5 minutes on one core, as of the last recorded run |
 
 Other targets:
 

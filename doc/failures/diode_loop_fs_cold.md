@@ -30,3 +30,9 @@ Longer output devices trade the hold loop's margin at fast_hot and 1 pF against 
 loop's, and longer aux PMOS all round slow the pole at n3, which makes the loop worse. The first
 row and the fix come from extractions of the drawn layout before and after the change, the other
 rows from the screens.
+
+After the change, diode_loop and hold_loop were rerun at every crossing of
+benches/crossings/crossings.toml (`signoff sim benches/crossings/crossings.toml diode_loop` and
+`... hold_loop`, extracted core). The least super-diode margin is 52.4 degrees at fs and -20 C,
+and the least hold margin 52.6 degrees at sf, -20 C and 1 pF. The other benches of doc/crossings.md
+were not rerun, so that record predates the change.
