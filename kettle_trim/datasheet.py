@@ -161,7 +161,7 @@ def main(argv=None):
     rows = rows_of(ROOT / "signoff" / "kettle_trim.toml")
     figures = {(bench, corner): read_figures(spec / bench / corner / log_name)
                for bench, log_name in (("cal", "run.log"), ("model", "command.log"), ("trim", "run.log"),
-                                       ("openloop", "run.log"), ("linearity", "run.log"))
+                                       ("openloop", "run.log"), ("linearity", "post.log"))
                for corner in CORNERS}
     flow_logs = sorted((spec / "flow").glob("*/command.log"))
     if len(flow_logs) != 1:
@@ -181,7 +181,7 @@ def main(argv=None):
                  else "" for corner in CORNERS]
         netlists = {netlist for _, _, _, netlist in entries}
         bench = row["figure"].split(".")[0]
-        source = "model" if bench == "model" else "logic" if bench in ("logic", "flow") else \
+        source = {"model": "model", "logic": "RTL in Icarus", "flow": "routed logic, kit Liberty"}.get(bench) or \
             ", ".join(sorted(SOURCES.get(netlist, netlist) for netlist in netlists)) or "not run"
         table.append(f"| {row['about']} | {limit_text(row)} | {' | '.join(cells)} | {source} | {bench} |")
 

@@ -22,55 +22,81 @@ sg13_lv MOS, and the calibration logic is SystemVerilog.
 ```
 
 The OTA core (input_pair, super_diode, output_stage and trim_dac) is drawn by layout/ota_core.py
-and measures 85.20 um by 86.01 um, 7328 um2 (figure ota_core.area_um2 of `signoff run
-signoff/ota_core.toml`). The layout, its checks and its picture are described in doc/layout.md.
+and measures 7405.5 um2 (figure ota_core.area_um2 of `signoff run signoff/ota_core.toml`). The
+layout, its checks and its picture are described in doc/layout.md. The datasheet, written as a
+user guide with pins, operation, calibration and every row at each corner, is doc/datasheet.md.
 
 ## Results
 
 Every bench simulates the extracted OTA core, with the sampler, the phase driver and the
 comparator as schematics with junction areas and estimated wire loads. signoff reports such a run
-as "on the schematic", because part of it is still a schematic. The open-loop gain runs on the
-extracted core alone. Figures marked CI come from the sign-off run that `make test`
-starts (the clean-clone run of .ci/run on the commit that added the drawn core), and the others
+as "on the schematic", because part of it is still a schematic. The open-loop gain and the trim
+law run on the extracted core alone. Model figures come from kettle_trim/model.py, which the
+model bench fits at each corner to its own block simulations of the same netlists. Figures
+marked CI come from the sign-off run that `make test` starts, in the clean-clone run of .ci/run on
+commit 5862e30 (23.6 minutes on 8 cores, SIGNOFF PASS for both configurations), and the others
 from the runs named beside them.
 
-| Row | Limit | typical | slow_cold | fast_hot | Run |
+| Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Offset after calibration, nominal draw | at most 2 mV | 0.16 mV | 0.14 mV | 1.42 mV | CI, cal |
-| Offset after calibration, 8 mismatch draws | at most 2 mV | 0.00 to 0.71 mV | 0.19 to 0.59 mV | 0.01 to 1.22 mV | CI, cal |
-| Offset after calibration, 32 mismatch draws | at most 2 mV | 0.00 to 0.74 mV | 0.01 to 0.71 mV | 0.01 to 1.50 mV | make mismatch |
+| Offset after calibration, nominal draw | at most 2 mV | 0.01 mV | 0.03 mV | 0.26 mV | CI, cal |
+| Offset after calibration, 8 mismatch draws | at most 2 mV | 0.01 to 0.50 mV | 0.14 to 0.77 mV | 0.10 to 0.98 mV | CI, cal |
+| Trimmed offset met by 99% of 10,000 model draws (stretch) | at most 1.5 mV | 0.73 mV | 1.14 mV | 1.19 mV | CI, model |
 | Calibration cycles from reset release | at most 16 | 14.99 | 14.99 | 14.99 | CI, cal |
-| Open-loop DC gain at mid-supply output | at least 40 dB | 54.5 dB | 58.6 dB | 50.8 dB | CI, openloop |
-| Open-loop gain at 15% / 85% output | | 31.2 / 42.2 dB | 49.8 / 54.1 dB | 24.7 / 28.8 dB | CI, openloop |
-| GBW into 2 pF | at least 0.5 MHz | 4.24 MHz | 1.03 MHz | 6.98 MHz | CI, openloop |
-| Held-output gain, 15% to 85% | 0.985 to 1.0 | 0.9964 | 0.9986 | 0.9893 | CI, linearity |
-| THD, 4 kHz at 70% of the supply, 2 pF | at most -40 dBc | -59.1 dBc | -54.9 dBc | -46.9 dBc | CI, thd |
-| Hold-loop phase margin, 1 / 2 / 5 pF | at least 50 deg | 61 / 73 / 82 deg | 64 / 75 / 83 deg | 60 / 72 / 82 deg | CI, hold_loop |
-| Super-diode loop phase margin, x at AC ground | at least 50 deg | 60.7 deg | 52.4 deg | 70.0 deg | CI, diode_loop |
-| Super-diode and hold loops together, at b | | 56.6 deg | 52.8 deg | 57.9 deg | CI, diode_loop |
+| Open-loop DC gain at mid-supply output | at least 40 dB | 54.5 dB | 58.6 dB | 50.9 dB | CI, openloop |
+| Open-loop gain at 15% / 85% output | | 31.2 / 42.2 dB | 49.5 / 54.3 dB | 24.8 / 28.6 dB | CI, openloop |
+| GBW into 2 pF | at least 0.5 MHz | 4.24 MHz | 1.04 MHz | 6.94 MHz | CI, openloop |
+| Held-output gain, 15% to 85% | 0.985 to 1.0 | 0.9964 | 0.9986 | 0.9894 | CI, linearity |
+| THD, 4 kHz at 70% of the supply, 2 pF | at most -40 dBc | -59.1 dBc | -54.9 dBc | -47.0 dBc | CI, thd |
+| Model THD against the transistors | at most 3 dB | 0.17 dB | 0.20 dB | 0.22 dB | CI, model |
+| Hold-loop phase margin, 1 / 2 / 5 pF | at least 50 deg | 58 / 71 / 82 deg | 63 / 74 / 83 deg | 56 / 70 / 81 deg | CI, hold_loop |
+| Super-diode loop phase margin, x at AC ground | at least 50 deg | 64.0 deg | 53.2 deg | 72.7 deg | CI, diode_loop |
+| Super-diode and hold loops together, at b | | 55.7 deg | 53.3 deg | 54.1 deg | CI, diode_loop |
 | Start-up settling after 90% of the supply | at most 50 us | 10.8 us | 10.8 us | 10.8 us | CI, startup |
-| Supply power after calibration | at most 40 uW | 28.1 uW | | | CI, cal |
-| Largest held-sample error, 15%, 50%, 85% | at most 7.5 mV | 1.76 mV | 0.52 mV | 4.81 mV | CI, cal |
+| Supply power after calibration | at most 40 uW | 28.0 uW | 4.8 uW | 87.6 uW | CI, cal (the limit is at typical) |
+| Largest held-sample error, 15%, 50%, 85% | at most 7.5 mV | 1.61 mV | 0.42 mV | 5.89 mV | CI, cal |
+| Trim reach from code 0, weaker sign, at x | at least 24 mV | 36.2 mV | 34.7 mV | 40.2 mV | CI, trim |
+| Trim step, mean of both signs, at x | | 1.20 mV | 1.20 mV | 1.30 mV | CI, trim |
 | Decision threshold referred to x | | 0.02 mV | 0.03 mV | 0.02 mV | CI, cal |
+| Noise in hold with kT/C, estimate from .noise | | 159 uV rms | 147 uV rms | 183 uV rms | CI, model |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | CI, logic |
-| Trim step, mean of both signs (input-referred) | | 1.20 mV | 1.14 mV | 1.31 mV | make trimstep, schematic core |
+| Routed logic: setup slack, hold slack, routing violations | at least 0, at least 0, 0 | 1999 ns, 0.103 ns, 0 | | | CI, flow |
 
-The stretch goal of -50 dBc THD is missed at fast_hot, where the output inverter loses gain
+Every binding row is met, so signoff/pending is empty. The stretch goal of -50 dBc THD is missed at fast_hot, where the output inverter loses gain
 near the rails (Sizing from the tables, section Gain at the ends of the swing); a stretch row
-gates nothing. The model rows (THD agreement, trimmed-offset yield) and the logic's OpenROAD
-flow rows have no bench yet. Unmet rows and parts not built yet are listed in signoff/pending.
+gates nothing. The routed logic holds 1711 um2 of cells. The flow times it at the kit's Liberty
+corners, 1.08 to 1.32 V, so its margin at 0.75 V is an estimate from the project's cell delays
+(doc/logic_flow.md).
 
 Outside CI, `make mismatch` ran the cal bench on 32 fixed-seed draws at each corner
 (doc/mismatch.md): every one of the 96 draws ended within 2 mV, the worst at 1.50 mV (fast_hot
-draw 10). `make crossings` ran the stage's benches at the crossings of the supply, temperature,
-process and passive ranges, with rail inputs and with AGND 10 mV off mid-supply
-(doc/crossings.md). Every row that applies there held, except the super-diode loop margin at fs,
--20 C and 0.75 V (49.0 deg, listed in signoff/pending), and one linearity run at ff and -20 C
-stopped with timestep too small before reltol 1e-4 was set; rerun with it, that run gives a
-slope of 0.9948. With inputs at 2% and 98% of the supply x stays at least 42 mV inside the
-rails, while the held error there, outside the specified 15% to 85%, reaches 19.7 mV at fast_hot
-as the output nears the rail. With AGND 10 mV off mid-supply the offset after calibration stays
-at or below 0.72 mV.
+draw 10). `make model` ran the model bench with 64 draws of the trim law (doc/model.md), and its
+99% trimmed offsets are 0.74, 1.11 and 1.19 mV. `make crossings` ran the stage's benches at the
+crossings of the supply, temperature, process and passive ranges, with rail inputs and with AGND
+10 mV off mid-supply (doc/crossings.md). Every row that applies there held except the super-diode
+loop margin at fs, -20 C and 0.75 V (49.0 deg). The aux amplifier's output pair was lengthened to
+mend it, and diode_loop and hold_loop were rerun at every crossing: the least margins are now 52.4
+and 52.6 deg (doc/failures/diode_loop_fs_cold.md). The other crossing runs and the 32-draw mismatch
+record predate that change. With inputs at 2% and 98% of the supply x
+stays at least 42 mV inside the rails, while the held error there, outside the specified 15% to
+85%, reaches 19.7 mV at fast_hot as the output nears the rail. With AGND 10 mV off mid-supply
+the offset after calibration stays at or below 0.72 mV.
+
+## Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project. Its first
+lines say that it is a deliberate test bug.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| aux_amp_at_mirror_size | the aux amplifier pasted from the I2 device lines, in the schematic and the layout | diode_loop_margin |
+| trim_unit_from_half_unit | every trim unit copied from the half unit, which halves every step | trim_range (19.9 to 22.1 mV against 24) |
+| input_pair_gates_abab | the input pair's gate pattern typed ABAB in place of ABBA, so one finger on each side of the quad takes the wrong gate net | LVS of signoff/ota_core.toml |
+| keep_condition_inverted | the search's keep condition inverted, so a trial bit is dropped while the output has not crossed AGND | logic_bench |
+
+The trim fault also moves the model. Run on a patched copy at typical (model bench, commit
+d7834ab), the model's trim unit falls from -1.30 to -0.69 mV with the sign set and from 1.15 to
+0.61 mV with it clear, and its nominal trimmed offset rises from 0.20 to 0.39 mV.
 
 ## Commands
 
@@ -93,7 +119,7 @@ installs the pinned Debian packages and requirements.txt, then calls `make test`
 
 | Command | Wall time |
 |---|---|
-| `make test` | about 40 minutes on 8 cores, as of the last recorded run |
+| `make test` | about 24 minutes on 8 cores, as of the last recorded run |
 | `make run` | about 2.5 minutes on one core, as of the last recorded run |
 
 Other targets:
@@ -109,6 +135,10 @@ Other targets:
 | `make trimstep` | runs the trim law at the three corners |
 | `make logic` | runs the self-checking logic benches in Icarus |
 | `make cosim-smoke` | checks the d_cosim wiring of the logic alone |
+| `make flow` | takes the calibration logic through the kit's stock OpenROAD flow into build/flow (doc/logic_flow.md) |
+| `make model` | runs the model bench with 64 transistor draws and the finer sweeps, about 8 minutes on 3 cores, and writes doc/model.md |
+| `make cmrr` | compares the super-diode converter's CMRR with a conventional inverter converter (doc/cmrr.md) |
+| `make datasheet` | writes doc/datasheet.md and its plots from the sign-off runs in build/signoff, after `make test` |
 
 ## Layout of the project
 
@@ -116,12 +146,13 @@ Other targets:
 |---|---|
 | spice/ | one block a file: input_pair, super_diode, output_stage, trim_dac, ota_core, sampler, phase_driver, strongarm and the top kettle_trim |
 | layout/ | the gdstk script of the OTA core and the kit-LVS script |
-| benches/ | the ngspice decks of the sign-off rows, their post scripts, the bench levels, block benches in benches/blocks/ and the crossings configuration in benches/crossings/ |
+| benches/ | the ngspice decks of the sign-off rows, their post scripts, the bench levels, block benches in benches/blocks/, the model bench's decks in benches/model/, the converter comparison in benches/cmrr/ and the crossings configuration in benches/crossings/ |
 | rtl/, tb/ | the calibration sequencer, its d_cosim wrapper and its self-checking benches |
-| kettle_trim/ | Python: the sizing tables, the measurements, the rule measurement, the trim-step, mismatch and crossing runs and the stage run |
+| kettle_trim/ | Python: the sizing tables, the measurements, the rule measurement, the stage model and its bench, the datasheet, the trim-step, mismatch, crossing and CMRR runs and the stage run |
+| flow/ | the OpenROAD flow script of the calibration logic, its settings, constraints and timing script |
 | signoff/ | the configurations of the stage and of the drawn core, the locked limits and the pending list |
 | tests/ | pytest, with inputs and the generator of the THD cases in cases/ and the planted faults in faults/ |
-| doc/ | the design review table, the sizing note, the trim law, the layout, the mismatch and crossing records and the design-failure notes |
+| doc/ | the datasheet, the design review table, the sizing note, the trim law, the layout, the logic flow, the model, mismatch, crossing and CMRR records and the design-failure notes |
 
 ## Ports of the stage
 

@@ -32,19 +32,19 @@ differential gain, and 1 V on both for the common-mode gain. CMRR is their ratio
 
 | Common mode (V) | Super diode CMRR (dB) | Conventional CMRR (dB) | Super diode output from mid (mV) | Conventional output from mid (mV) |
 |---|---|---|---|---|
-| 0.300 | 40.2 | 12.4 | -2.9 | -21.3 |
-| 0.325 | 43.7 | 13.3 | -2.7 | -14.9 |
-| 0.350 | 57.3 | 13.7 | -2.5 | -9.1 |
-| 0.375 | 49.8 | 13.2 | -2.6 | -3.1 |
-| 0.400 | 44.0 | 12.1 | -2.7 | 3.4 |
-| 0.425 | 42.6 | 11.0 | -2.9 | 11.1 |
-| 0.450 | 44.9 | 10.8 | -3.0 | 19.5 |
-| 0.475 | 63.0 | 12.0 | -3.1 | 27.4 |
-| 0.500 | 45.7 | 13.9 | -3.1 | 33.8 |
+| 0.300 | 41.9 | 12.4 | -2.8 | -21.3 |
+| 0.325 | 46.5 | 13.3 | -2.7 | -14.9 |
+| 0.350 | 69.0 | 13.7 | -2.6 | -9.1 |
+| 0.375 | 46.1 | 13.2 | -2.7 | -3.1 |
+| 0.400 | 41.8 | 12.1 | -2.8 | 3.4 |
+| 0.425 | 40.6 | 11.0 | -3.1 | 11.1 |
+| 0.450 | 42.5 | 10.8 | -3.3 | 19.5 |
+| 0.475 | 53.3 | 12.0 | -3.4 | 27.4 |
+| 0.500 | 47.3 | 13.9 | -3.4 | 33.8 |
 
-At mid-supply the super diode gives 44.0 dB and the conventional converter
-12.1 dB. Over the range the worst figures are 40.2 dB at 0.300 V
-and 10.8 dB at 0.450 V. The output offset moves with the common mode by 55.1 mV for the conventional converter and by 0.6 mV for the super diode.
+At mid-supply the super diode gives 41.8 dB and the conventional converter
+12.1 dB. Over the range the worst figures are 40.6 dB at 0.425 V
+and 10.8 dB at 0.450 V. The output offset moves with the common mode by 55.1 mV for the conventional converter and by 0.8 mV for the super diode.
 The sharp peaks of the super diode are levels where its small common-mode gain dips through a null.
 
 ![CMRR against input common mode, schematic, typical](cmrr.png)
