@@ -62,20 +62,13 @@ def pair(layer, width, space, run=2.0, length=None, neighbour_width=0.2):
 
 # latch-up
 
-def test_lu_b_tie_at_19_um_passes(tmp_path):
-    print("LU.b: N+ area 19 um from a tie")
-    code, figures, _ = run(tie_layout(tmp_path, 17, 19))
-    assert code == 0
-    assert number(figures["lu_b_worst_um"]) == pytest.approx(19.0, abs=0.005)
-    assert "pass" in figures["lu_b_worst_um"]
-
-
-def test_lu_b_tie_at_21_um_fails(tmp_path):
-    print("LU.b: N+ area 21 um from a tie")
-    code, figures, _ = run(tie_layout(tmp_path, 19, 21))
-    assert code == 1
-    assert number(figures["lu_b_worst_um"]) == pytest.approx(21.0, abs=0.005)
-    assert "FAIL" in figures["lu_b_worst_um"]
+@pytest.mark.parametrize("start, end, code, verdict", [(17, 19, 0, "pass"), (19, 21, 1, "FAIL")])
+def test_lu_b_tie_distance(tmp_path, start, end, code, verdict):
+    print(f"LU.b: N+ area {end} um from a tie")
+    result, figures, _ = run(tie_layout(tmp_path, start, end))
+    assert result == code
+    assert number(figures["lu_b_worst_um"]) == pytest.approx(end, abs=0.005)
+    assert verdict in figures["lu_b_worst_um"]
 
 
 def test_lu_b_counts_every_part_of_the_area(tmp_path):

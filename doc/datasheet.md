@@ -8,7 +8,7 @@ output repeats the sampled input into the 2 pF sampling capacitor of your ADC. T
 autozeroed. At power-up a successive-approximation search sets a 6-bit sign-magnitude current
 trim that removes its offset, and the stage then runs without further calibration.
 
-Every figure on this page comes from the clean-clone run of .ci/run (make test) on commit 5862e30, which took 23.6 minutes on 8 cores. Rows marked "extracted core, other blocks schematic"
+Unless a section names another record, every figure on this page comes from the clean-clone run of .ci/run (make test) on commit 5862e30, which took 23.6 minutes on 8 cores. Rows marked "extracted core, other blocks schematic"
 simulate the drawn and extracted OTA core with the sampler, the phase driver and the comparator
 as schematics. Model figures come from kettle_trim/model.py, fitted at each corner to block
 simulations of the same netlists.
