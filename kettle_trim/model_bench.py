@@ -294,7 +294,8 @@ def main():
     stage_run = figures(run("stage"), ["held_agnd", "in_agnd", "held_high", "in_high", "held_low", "in_low",
                                        "slew_v_per_us"], "stage")
     track_levels, track_tau = track_constant(run("track"), "track")
-    noise = figures(run("noise"), ["ota_noise_uv_rms", "ota_noise_above_10k_uv_rms"], "noise")
+    noise = figures(run("noise", params={"cs_w": width, "cs_l": length}),
+                    ["ota_noise_uv_rms", "ota_noise_above_10k_uv_rms"], "noise")
     stage = model.Stage(vdd=vdd, agnd=vdd / 2, temp_c=temp, levels=levels, inputs=inputs, cs=hold["cs"], cp=cp,
                         gbw_hz=ac["gbw_mhz"] * 1e6, dc_gain=10 ** (ac["gain_db"] / 20),
                         slew_v_per_s=stage_run["slew_v_per_us"] * 1e6,

@@ -45,9 +45,11 @@ cservo servo 0 1
 rdc servo x 10g noisy=0
 
 * copy of the sampler's Cs, to measure its value at this corner
-* Keep it the size of XCS in the sampler. Its AC source holds it apart from the stage.
+* The model bench sets cs_w and cs_l from XCS in the signed-off netlist. Its AC source holds it
+* apart from the stage.
+.param cs_w=25.77u cs_l=25.77u
 vcs cs_probe 0 dc 0 ac 1
-XCSCOPY cs_probe 0 cap_cmim w=25.77u l=25.77u
+XCSCOPY cs_probe 0 cap_cmim w={cs_w} l={cs_l}
 
 * simulator temperature
 btemp temperature 0 v=temper
