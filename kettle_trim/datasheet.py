@@ -3,16 +3,16 @@
 import argparse
 import csv
 import math
-import re
 import sys
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
+from kettle_trim import ngspice
+
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("typical", "slow_cold", "fast_hot")
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 SOURCES = {"configured": "extracted", "layout": "extracted", "schematic": "extracted core, other blocks schematic"}
 
 
@@ -25,11 +25,7 @@ def read_figures(path):
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no run log")
-    found = {}
-    for line in path.read_text().splitlines():
-        if (match := FIGURE.match(line)):
-            found[match.group(1)] = float(match.group(2))
-    return found
+    return ngspice.printed(path.read_text())
 
 
 def read_values(path):
@@ -98,35 +94,35 @@ def plot_all(model_folders, cal_offsets, doc):
 
     colours = {"typical": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 
+    def save(figure, axis, name, title, xlabel, ylabel):
+        axis.set_title(title, fontsize=9)
+        axis.set_xlabel(xlabel)
+        axis.set_ylabel(ylabel)
+        axis.legend(fontsize=8)
+        axis.grid(alpha=0.3)
+        figure.tight_layout()
+        figure.savefig(doc / name)
+        plt.close(figure)
+
+    def curves(table, x_scale, style, limit=None, **line):
+        figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=100)
+        for corner, folder in model_folders.items():
+            data = np.loadtxt(folder / table, delimiter=",", skiprows=1)
+            axis.plot(x_scale * data[:, 0], data[:, 1], style, color=colours[corner], label=corner, **line)
+        if limit is not None:
+            axis.axhline(limit, color="k", lw=0.8, ls="--")
+        return figure, axis
+
     # held-sample spectrum of the model's long record
-    figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=100)
-    for corner, folder in model_folders.items():
-        data = np.loadtxt(folder / "model_spectrum.csv", delimiter=",", skiprows=1)
-        axis.plot(data[:, 0] / 1e3, data[:, 1], color=colours[corner], lw=0.8, label=corner)
-    axis.set_xlabel("frequency (kHz)")
-    axis.set_ylabel("power (dBc)")
+    figure, axis = curves("model_spectrum.csv", 1e-3, "-", lw=0.8)
     axis.set_ylim(-140, 5)
-    axis.set_title("Held samples, 4 kHz at 70% of the supply, model, 1000 samples", fontsize=9)
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(doc / "datasheet_spectrum.png")
-    plt.close(figure)
+    save(figure, axis, "datasheet_spectrum.png", "Held samples, 4 kHz at 70% of the supply, model, 1000 samples",
+         "frequency (kHz)", "power (dBc)")
 
     # THD against amplitude
-    figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=100)
-    for corner, folder in model_folders.items():
-        data = np.loadtxt(folder / "model_thd_amplitude.csv", delimiter=",", skiprows=1)
-        axis.plot(200 * data[:, 0], data[:, 1], "o-", ms=3, color=colours[corner], label=corner)
-    axis.axhline(-40, color="k", lw=0.8, ls="--")
-    axis.set_xlabel("input, peak to peak (% of the supply)")
-    axis.set_ylabel("THD (dBc)")
-    axis.set_title("THD of held samples at 4 kHz, model", fontsize=9)
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(doc / "datasheet_thd_amplitude.png")
-    plt.close(figure)
+    figure, axis = curves("model_thd_amplitude.csv", 200, "o-", limit=-40, ms=3)
+    save(figure, axis, "datasheet_thd_amplitude.png", "THD of held samples at 4 kHz, model",
+         "input, peak to peak (% of the supply)", "THD (dBc)")
 
     # trimmed-offset histogram
     figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=100)
@@ -137,13 +133,8 @@ def plot_all(model_folders, cal_offsets, doc):
         for value in cal_offsets.get(corner, []):
             axis.axvline(value, color=colours[corner], lw=0.6, alpha=0.6)
     axis.axvline(2.0, color="k", lw=0.8, ls="--")
-    axis.set_xlabel("trimmed offset at the held output (mV)")
-    axis.set_ylabel("model draws")
-    axis.set_title("10,000 model draws; lines are the transistor draws of the cal bench", fontsize=9)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(doc / "datasheet_offset.png")
-    plt.close(figure)
+    save(figure, axis, "datasheet_offset.png", "10,000 model draws; lines are the transistor draws of the cal bench",
+         "trimmed offset at the held output (mV)", "model draws")
 
 
 def main(argv=None):
@@ -185,10 +176,8 @@ def main(argv=None):
             ", ".join(sorted(SOURCES.get(netlist, netlist) for netlist in netlists)) or "not run"
         table.append(f"| {row['about']} | {limit_text(row)} | {' | '.join(cells)} | {source} | {bench} |")
 
-    def per_corner(bench, name, digits=3, scale=1.0):
-        return " | ".join(number(figures[bench, corner].get(name) * scale
-                                 if figures[bench, corner].get(name) is not None else None, digits)
-                          for corner in CORNERS)
+    def per_corner(bench, name, digits=3):
+        return " | ".join(number(figures[bench, corner].get(name), digits) for corner in CORNERS)
 
     text = PAGE.format(
         run=arguments.run,
@@ -303,9 +292,9 @@ fast_hot is ff, 0.85 V, 85 C, with fast passives.
 |---|---|---|---|---|
 | Untrimmed OTA offset at x, nominal (mV) | {untrimmed} | trim bench, extracted |
 | Untrimmed offset, sigma over 16 draws (mV) | {untrimmed_sigma} | model bench, extracted |
-| Trimmed held offset, nominal (mV) | {trimmed} | cal bench |
+| Trimmed held offset, nominal (mV) | {trimmed} | cal bench, extracted core, other blocks schematic |
 | Trimmed held offset, nominal, model (mV) | {trimmed_model} | model |
-| Trimmed held offset, worst of 8 draws (mV) | {cal_draws} | cal bench |
+| Trimmed held offset, worst of 8 draws (mV) | {cal_draws} | cal bench, extracted core, other blocks schematic |
 | Trimmed held offset met by 99% of 10,000 draws (mV) | {p99} | model |
 | Trim step, mean of both signs at x (mV) | {step} | trim bench, extracted |
 | Trim range, weaker sign at x (mV) | {trim_range} | trim bench, extracted |
@@ -321,16 +310,16 @@ is the nominal one in every draw. The trim law at every code is in trim_step.md.
 
 | Figure | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
-| THD, 4 kHz at 70% of the supply (dBc) | {thd_transistor} | thd record, transistors |
+| THD, 4 kHz at 70% of the supply (dBc) | {thd_transistor} | model bench's own thd run, extracted core, other blocks schematic |
 | THD, same record (dBc) | {thd_model} | model |
-| Held gain, 15% to 85% | {held_gain} | linearity bench |
+| Held gain, 15% to 85% | {held_gain} | linearity bench, extracted core, other blocks schematic |
 | Held gain, 15% to 85% | {held_gain_model} | model |
 | Open-loop gain at 15% output (dB) | {gain_low} | openloop, extracted |
 | Open-loop gain at 85% output (dB) | {gain_high} | openloop, extracted |
-| Slew rate in hold (V/us) | {slew} | model bench, stage run |
-| Largest track time constant (ns) | {track} | model bench, extracted |
-| Cs (pF) | {cs} | model bench |
-| Parasitic capacitance at x (fF) | {cp} | model bench, extracted |
+| Slew rate in hold (V/us) | {slew} | model bench's stage run, extracted core, other blocks schematic |
+| Largest track time constant (ns) | {track} | model bench's track run, extracted core, other blocks schematic |
+| Cs (pF) | {cs} | model bench's hold_cap run, kit cap_cmim |
+| Parasitic capacitance at x (fF) | {cp} | model bench's hold_cap run, extracted core, other blocks schematic |
 
 Distortion comes from the OTA's gain falling toward the ends of the output range and, at
 slow_cold, from the track switches, whose resistance rises near mid-supply. The model holds both.
@@ -347,18 +336,18 @@ added in power to kT/C on Cs. Below 10 kHz the input gate leakage integrated on 
 .noise result, and that part does not build up in a stage that resets x every cycle. The
 integral from 10 Hz is listed as well.
 
-| Figure (uV rms) | typical | slow_cold | fast_hot |
-|---|---|---|---|
-| kT/C on Cs | {ktc} |
-| OTA in hold, 10 kHz to 100 MHz | {ota_noise} |
-| OTA in hold, 10 Hz to 100 MHz | {ota_noise_10hz} |
-| Total, estimate | {total_noise} |
+| Figure (uV rms) | typical | slow_cold | fast_hot | Source |
+|---|---|---|---|---|
+| kT/C on Cs | {ktc} | model, Cs from the hold_cap run |
+| OTA in hold, 10 kHz to 100 MHz | {ota_noise} | model bench's noise run, extracted core, other blocks schematic |
+| OTA in hold, 10 Hz to 100 MHz | {ota_noise_10hz} | the same run |
+| Total, estimate | {total_noise} | model |
 
 ## Power and area
 
 | Figure | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
-| Supply power after calibration (uW) | {power} | cal bench |
+| Supply power after calibration (uW) | {power} | cal bench, extracted core, other blocks schematic |
 
 The specification states power at typical only. The drawn OTA core with its trim DAC measures
 {core_area} um2 (ota_core.area_um2 of the ota_core sign-off). The calibration logic, routed by the

@@ -4,15 +4,13 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
-from kettle_trim import model
-from kettle_trim.ngspice import kit_path
+from kettle_trim import model, ngspice
 from kettle_trim.thd import read_samples, thd_dbc
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,7 +26,6 @@ DECKS = {
 }
 THD_SAMPLES = 25
 MISMATCH_LIBS = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?", re.I)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
 ENDS = re.compile(r"^\s*\.ends\b", re.I)
@@ -82,7 +79,7 @@ def assemble(deck, header, netlist, params=None):
     if params:
         body = [line for line in body if not any(re.match(rf"^\s*\.param\s+{name}\b", line) for name in params)]
         body.insert(0, ".param " + " ".join(f"{name}={value}" for name, value in params.items()))
-    return "\n".join([title, header.rstrip(), f".include {kit_path('CELLS')}", f".include {netlist}", *body, ""])
+    return "\n".join([title, header.rstrip(), f".include {ngspice.kit_path('CELLS')}", f".include {netlist}", *body, ""])
 
 
 def mismatch_header(header, seed):
@@ -109,24 +106,13 @@ def mismatch_header(header, seed):
 
 
 def simulate(name, text, folder):
-    """Run one deck in its own folder and return its log; a failed run raises RuntimeError."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
-    errors = [line for line in output.splitlines() if line.lstrip().lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        raise RuntimeError(f"{folder / name}.sp failed: {errors[0] if errors else 'exit ' + str(result.returncode)}")
-    return output
+    """Run one deck in its folder under signoff's start-up file and return its log."""
+    return ngspice.run(text, folder, timeout=None, name=name, init=False)
 
 
 def figures(output, names, source):
     """Return the named figures printed as 'name = number'; a missing one raises RuntimeError."""
-    found = {}
-    for line in output.splitlines():
-        if (match := FIGURE.match(line)):
-            found[match.group(1)] = float(match.group(2))
+    found = ngspice.printed(output)
     missing = [name for name in names if name not in found or not math.isfinite(found[name])]
     if missing:
         raise RuntimeError(f"{source} printed no {', '.join(missing)}")
@@ -294,8 +280,7 @@ def main():
     stage_run = figures(run("stage"), ["held_agnd", "in_agnd", "held_high", "in_high", "held_low", "in_low",
                                        "slew_v_per_us"], "stage")
     track_levels, track_tau = track_constant(run("track"), "track")
-    noise = figures(run("noise", params={"cs_w": width, "cs_l": length}),
-                    ["ota_noise_uv_rms", "ota_noise_above_10k_uv_rms"], "noise")
+    noise = figures(run("noise"), ["ota_noise_uv_rms", "ota_noise_above_10k_uv_rms"], "noise")
     stage = model.Stage(vdd=vdd, agnd=vdd / 2, temp_c=temp, levels=levels, inputs=inputs, cs=hold["cs"], cp=cp,
                         gbw_hz=ac["gbw_mhz"] * 1e6, dc_gain=10 ** (ac["gain_db"] / 20),
                         slew_v_per_s=stage_run["slew_v_per_us"] * 1e6,
@@ -305,8 +290,7 @@ def main():
     stage.hold_offset = held - stage_run["in_agnd"] - (1 + stage.cp / stage.cs) * float(model.ota_input(stage, held))
 
     # Compare THD with the transistors on the thd bench's record
-    simulate_thd = run("thd")
-    del simulate_thd
+    run("thd")
     transistor = read_samples(runs / "nominal" / "held.txt", count=THD_SAMPLES)
     thd_transistor = thd_dbc(transistor, fundamental_bin=1)
     thd_model = model.thd(stage)

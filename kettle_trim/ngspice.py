@@ -1,6 +1,7 @@
 """Run ngspice decks on SG13G2 outside signoff, one thread and one folder a run."""
 
 import os
+import re
 import subprocess
 import tomllib
 from pathlib import Path
@@ -75,27 +76,32 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder, timeout=600):
+def run(deck, folder, timeout=600, name="run", init=True):
     """Write a deck into its own folder, run ngspice there and return its log.
 
-    A non-zero exit, a time-out or an error line in the log raises RuntimeError.
+    init writes the kit's start-up file into the folder; a command bench under signoff passes
+    False, because signoff's own start-up file is already in force. timeout=None leaves the
+    limit to the caller. A non-zero exit, a time-out or an error line in the log raises
+    RuntimeError.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "run.sp").write_text(deck)
-    env = dict(os.environ, HOME=str(folder))
+    env = dict(os.environ)
+    if init:
+        (folder / ".spiceinit").write_text(spiceinit())
+        env["HOME"] = str(folder)
+    (folder / f"{name}.sp").write_text(deck)
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
                                 capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise RuntimeError(f"ngspice timed out in {folder}") from error
     log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    failed = result.returncode != 0 or any(
-        line.lower().startswith(("error", "fatal")) for line in log.splitlines())
-    if failed:
-        raise RuntimeError(f"ngspice failed in {folder}, see run.log")
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal"))]
+    if result.returncode != 0 or errors:
+        reason = errors[0] if errors else f"exit {result.returncode}"
+        raise RuntimeError(f"ngspice failed on {folder / name}.sp: {reason}")
     return log
 
 
@@ -106,6 +112,14 @@ def mos(name, kind, drain, gate, source, w_um, l_um, bulk=None, diffusion_um=0.3
     return (f"{name} {drain} {gate} {source} {bulk or source} sg13_lv_{kind} "
             f"w={w_um:.6g}u l={l_um:.6g}u as={area:.6g}p ad={area:.6g}p "
             f"ps={perimeter:.6g}u pd={perimeter:.6g}u")
+
+
+PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def printed(log):
+    """Return the lines of a log that hold exactly 'name = number', as a dictionary."""
+    return {match.group(1): float(match.group(2)) for line in log.splitlines() if (match := PRINTED.match(line))}
 
 
 def figures(log):

@@ -5,8 +5,8 @@ Kettle-Trim noise: output noise of the stage in hold, an estimate from .noise
 .include $ROOT/spice/strongarm.spice
 
 * ngspice has no periodic noise analysis and its devices are silent in transient, so these
-* figures are an estimate: the stage is frozen in hold and analysed with .noise, and the
-* sampled kT/C of Cs is added to it.
+* figures are an estimate: the stage is frozen in hold and analysed with .noise. The model adds
+* the sampled kT/C of Cs, measured by the hold_cap bench.
 
 * supplies and references
 * Every bench resistor is noiseless, so the figures hold the stage's own devices alone.
@@ -44,28 +44,10 @@ rservo servo_raw servo 1meg noisy=0
 cservo servo 0 1
 rdc servo x 10g noisy=0
 
-* copy of the sampler's Cs, to measure its value at this corner
-* The model bench sets cs_w and cs_l from XCS in the signed-off netlist. Its AC source holds it
-* apart from the stage.
-.param cs_w=25.77u cs_l=25.77u
-vcs cs_probe 0 dc 0 ac 1
-XCSCOPY cs_probe 0 cap_cmim w={cs_w} l={cs_l}
-
-* simulator temperature
-btemp temperature 0 v=temper
-
 .control
 op
-let kelvin = v(temperature) + 273.15
 let vout_error_mv = 1000*(v(vout) - v(agnd))
 set vout_error_mv = $&vout_error_mv
-
-* measure Cs and its kT/C
-ac lin 1 1meg 1meg
-let cs_pf = 1e12*abs(i(vcs))/(2*pi*1e6)
-let ktc_uv_rms = 1e6*sqrt(1.380649e-23*kelvin/(1e-12*cs_pf))
-set cs_pf = $&cs_pf
-set ktc_uv_rms = $&ktc_uv_rms
 
 * spot densities at vout
 noise v(vout) vmid lin 1 10k 10k
@@ -83,20 +65,12 @@ let above_10k = 1e6*onoise_total
 set ota_noise_above_10k_uv_rms = $&above_10k
 noise v(vout) vmid dec 20 10 100meg
 let ota_noise_uv_rms = 1e6*onoise_total
-let total_noise_uv_rms = sqrt(ota_noise_uv_rms^2 + $ktc_uv_rms^2)
 set ota_noise_uv_rms = $&ota_noise_uv_rms
-set total_noise_uv_rms = $&total_noise_uv_rms
-let kelvin = const.kelvin
-set kelvin = $&kelvin
 
 echo "vout_error_mv = $vout_error_mv"
-echo "temperature_k = $kelvin"
-echo "cs_pf = $cs_pf"
 echo "noise_density_nv_10k = $noise_density_10k_nv"
 echo "noise_density_nv_1m = $noise_density_1m_nv"
 echo "ota_noise_uv_rms = $ota_noise_uv_rms"
 echo "ota_noise_above_10k_uv_rms = $ota_noise_above_10k_uv_rms"
-echo "ktc_uv_rms = $ktc_uv_rms"
-echo "total_noise_uv_rms = $total_noise_uv_rms"
 .endc
 .end

@@ -22,7 +22,8 @@ sg13_lv MOS, and the calibration logic is SystemVerilog.
 ```
 
 The OTA core (input_pair, super_diode, output_stage and trim_dac) is drawn by layout/ota_core.py
-and measures 7405.5 um2 (figure ota_core.area_um2 of `signoff run signoff/ota_core.toml`). The
+and measures 7405.5 um2 (figure ota_core.area_um2 of `signoff run signoff/ota_core.toml`, in the CI
+run named below). The
 layout, its checks and its picture are described in doc/layout.md. The datasheet, written as a
 user guide with pins, operation, calibration and every row at each corner, is doc/datasheet.md.
 
@@ -62,7 +63,7 @@ from the runs named beside them.
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | CI, logic |
 | Routed logic: setup slack, hold slack, routing violations | at least 0, at least 0, 0 | 1999 ns, 0.103 ns, 0 | | | CI, flow |
 
-Every binding row is met, so signoff/pending is empty. The stretch goal of -50 dBc THD is missed at fast_hot, where the output inverter loses gain
+Every binding row is met. signoff/pending lists the one unmet figure, the stretch goal of -50 dBc THD, which is missed at fast_hot, where the output inverter loses gain
 near the rails (Sizing from the tables, section Gain at the ends of the swing); a stretch row
 gates nothing. The routed logic holds 1711 um2 of cells. The flow times it at the kit's Liberty
 corners, 1.08 to 1.32 V, so its margin at 0.75 V is an estimate from the project's cell delays

@@ -83,9 +83,9 @@ fast_hot is ff, 0.85 V, 85 C, with fast passives.
 |---|---|---|---|---|
 | Untrimmed OTA offset at x, nominal (mV) | -2.81 | -8.45 | 5.02 | trim bench, extracted |
 | Untrimmed offset, sigma over 16 draws (mV) | 4.57 | 4.9 | 5.26 | model bench, extracted |
-| Trimmed held offset, nominal (mV) | 0.0076 | 0.0266 | 0.258 | cal bench |
+| Trimmed held offset, nominal (mV) | 0.0076 | 0.0266 | 0.258 | cal bench, extracted core, other blocks schematic |
 | Trimmed held offset, nominal, model (mV) | 0.0441 | -0.0493 | -0.0528 | model |
-| Trimmed held offset, worst of 8 draws (mV) | 0.501 | 0.77 | 0.978 | cal bench |
+| Trimmed held offset, worst of 8 draws (mV) | 0.501 | 0.77 | 0.978 | cal bench, extracted core, other blocks schematic |
 | Trimmed held offset met by 99% of 10,000 draws (mV) | 0.731 | 1.14 | 1.19 | model |
 | Trim step, mean of both signs at x (mV) | 1.2 | 1.2 | 1.3 | trim bench, extracted |
 | Trim range, weaker sign at x (mV) | 36.2 | 34.7 | 40.2 | trim bench, extracted |
@@ -101,16 +101,16 @@ is the nominal one in every draw. The trim law at every code is in trim_step.md.
 
 | Figure | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
-| THD, 4 kHz at 70% of the supply (dBc) | -59.1 | -54.9 | -47 | thd record, transistors |
+| THD, 4 kHz at 70% of the supply (dBc) | -59.1 | -54.9 | -47 | model bench's own thd run, extracted core, other blocks schematic |
 | THD, same record (dBc) | -59.3 | -55.1 | -47.2 | model |
-| Held gain, 15% to 85% | 0.99643 | 0.99862 | 0.98935 | linearity bench |
+| Held gain, 15% to 85% | 0.99643 | 0.99862 | 0.98935 | linearity bench, extracted core, other blocks schematic |
 | Held gain, 15% to 85% | 0.99686 | 0.99867 | 0.99065 | model |
 | Open-loop gain at 15% output (dB) | 31.2 | 49.5 | 24.8 | openloop, extracted |
 | Open-loop gain at 85% output (dB) | 42.2 | 54.3 | 28.6 | openloop, extracted |
-| Slew rate in hold (V/us) | 1.04 | 0.717 | 1.06 | model bench, stage run |
-| Largest track time constant (ns) | 46.5 | 540 | 17.4 | model bench, extracted |
-| Cs (pF) | 1 | 1.1 | 0.9008 | model bench |
-| Parasitic capacitance at x (fF) | 98.4 | 57.7 | 140 | model bench, extracted |
+| Slew rate in hold (V/us) | 1.04 | 0.717 | 1.06 | model bench's stage run, extracted core, other blocks schematic |
+| Largest track time constant (ns) | 46.5 | 540 | 17.4 | model bench's track run, extracted core, other blocks schematic |
+| Cs (pF) | 1 | 1.1 | 0.9008 | model bench's hold_cap run, kit cap_cmim |
+| Parasitic capacitance at x (fF) | 98.4 | 57.7 | 140 | model bench's hold_cap run, extracted core, other blocks schematic |
 
 Distortion comes from the OTA's gain falling toward the ends of the output range and, at
 slow_cold, from the track switches, whose resistance rises near mid-supply. The model holds both.
@@ -127,18 +127,18 @@ added in power to kT/C on Cs. Below 10 kHz the input gate leakage integrated on 
 .noise result, and that part does not build up in a stage that resets x every cycle. The
 integral from 10 Hz is listed as well.
 
-| Figure (uV rms) | typical | slow_cold | fast_hot |
-|---|---|---|---|
-| kT/C on Cs | 64.4 | 56.4 | 74.1 |
-| OTA in hold, 10 kHz to 100 MHz | 145 | 136 | 167 |
-| OTA in hold, 10 Hz to 100 MHz | 190 | 164 | 381 |
-| Total, estimate | 159 | 147 | 183 |
+| Figure (uV rms) | typical | slow_cold | fast_hot | Source |
+|---|---|---|---|---|
+| kT/C on Cs | 64.4 | 56.4 | 74.1 | model, Cs from the hold_cap run |
+| OTA in hold, 10 kHz to 100 MHz | 145 | 136 | 167 | model bench's noise run, extracted core, other blocks schematic |
+| OTA in hold, 10 Hz to 100 MHz | 190 | 164 | 381 | the same run |
+| Total, estimate | 159 | 147 | 183 | model |
 
 ## Power and area
 
 | Figure | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
-| Supply power after calibration (uW) | 28 | 4.84 | 87.6 | cal bench |
+| Supply power after calibration (uW) | 28 | 4.84 | 87.6 | cal bench, extracted core, other blocks schematic |
 
 The specification states power at typical only. The drawn OTA core with its trim DAC measures
 7405.5 um2 (ota_core.area_um2 of the ota_core sign-off). The calibration logic, routed by the

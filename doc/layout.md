@@ -41,7 +41,8 @@ the loop's poles. Every port is labelled on its track or spine in the top cell.
 
 ## Size
 
-The cell measures 85.20 um by 86.01 um, which signoff reports as ota_core.area_um2 = 7328.1 um2.
+The cell measures 86.10 um by 86.01 um, which signoff reports as ota_core.area_um2 = 7405.5 um2 (clean-clone
+CI run of `signoff run signoff/ota_core.toml` on commit 5862e30).
 
 ## Rebuilding and checking
 

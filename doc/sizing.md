@@ -30,9 +30,9 @@ slow_cold and the typical power budget close together with a self-biased core:
 
 | Figure | Value | Run |
 |---|---|---|
-| GBW into 2 pF, slow_cold | 0.749 MHz (first cut), 1.03 MHz (now) | openloop bench, slow_cold; schematic, then extracted core in CI |
-| DC gain, slow_cold / typical / fast_hot | 58.6 / 54.5 / 50.8 dB | openloop bench, extracted core, CI |
-| Whole-stage supply power, typical, after calibration | 28.1 uW | cal bench, typical, extracted core, CI |
+| GBW into 2 pF, slow_cold | 0.749 MHz (first cut), 1.04 MHz (now) | openloop bench, slow_cold; schematic, then extracted core in the CI run on 5862e30 |
+| DC gain, slow_cold / typical / fast_hot | 58.6 / 54.5 / 50.9 dB | openloop bench, extracted core, CI run on 5862e30 |
+| Whole-stage supply power, typical, after calibration | 28.0 uW | cal bench, typical, extracted core, CI run on 5862e30 |
 
 The current-regulated supply that was held in reserve in case they did not (Design review, cases 9
 and 12) is therefore not adopted. It would also have been the wrong fallback. Holding the inverter

@@ -22,7 +22,7 @@ times between slow_cold and fast_hot, against the 2.7 times by which the inverte
 The range covers at least 33 mV on either sign at every corner, against a design target of 24 mV.
 The 96 draws of `make mismatch` ended at trim codes of magnitude 14 or less (the runs behind
 doc/mismatch.md, before the aux amplifier's output pair was lengthened). The 64 draws of `make
-model` (doc/model.md) give an untrimmed spread of 4.7 to 5.7 mV sigma at x, so the code-0 offset
+model` (doc/model.md, extracted core) give an untrimmed spread of 4.7 to 5.7 mV sigma at x, so the code-0 offset
 plus 4 sigma reaches 31 mV at slow_cold, inside the 33 mV of the weaker sign there. The largest
 step leaves at most 0.72 mV at the input after rounding, 0.81 mV at the held output.
 
