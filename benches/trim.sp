@@ -15,7 +15,7 @@ vmag2 mag2 0 0
 vmag1 mag1 0 0
 vmag0 mag0 0 0
 vround round 0 0
-xdut inm agnd agnd out b b 0 vdd sign mag4 mag3 mag2 mag1 mag0 round vdd 0 ota_core
+xdut inm agnd agnd out b b vdd 0 vdd sign mag4 mag3 mag2 mag1 mag0 round vdd 0 ota_core
 cload out 0 2p
 
 * servo holds out at AGND through inm

@@ -1,5 +1,5 @@
 * Super-diode converter
-.subckt super_diode a z b bo agnd vdd vss
+.subckt super_diode a z b bo agnd zload vdd vss
 * I2 (b to a) and I2' (b to z), equal to I1
 XMN2 a b vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to I1, so the mirror needs no ratio
 XMP2 a b vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ equal to I1
