@@ -3,6 +3,7 @@ Kettle-Trim cal: power-up, calibration with the logic in the loop, then held sam
 
 * supply ramp, AGND follows it at agnd_offset from mid-supply
 vdd vdd 0 pwl(0 0 10u {vdd})
+vtrim vdd vddt 0 $ the trim DAC supply, apart so that its current can be read
 bagnd agnd_src 0 v = 0.5*v(vdd) + agnd_offset
 ragnd agnd_src agnd 1k
 XCAGND agnd 0 cap_cmim w=115.3u l=115.3u $ 20 pF of on-chip AGND decoupling
@@ -40,7 +41,7 @@ xbmag0 mag0 mag0_a vdd 0 sg13g2_buf_1
 .model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_seq_cosim.vvp"]
 
 * the stage into the ADC's 2 pF
-Xdut vdd 0 vin vout agnd phi1 phi2 sign mag4 mag3 mag2 mag1 mag0 round cal cal_int decision kettle_trim
+Xdut vdd 0 vin vout agnd phi1 phi2 sign mag4 mag3 mag2 mag1 mag0 round cal cal_int decision vddt kettle_trim
 Xcload vout 0 cap_cmim w=36.46u l=36.46u
 
 * KLU and a 50 ns step ceiling shorten the run, with every figure unchanged to four digits

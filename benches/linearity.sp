@@ -3,6 +3,7 @@ Kettle-Trim linearity: one held sample at each of eight input levels
 
 * supply ramp, AGND follows it
 vdd vdd 0 pwl(0 0 10u {vdd})
+vtrim vdd vddt 0 $ the trim DAC supply, apart so that its current can be read
 eagnd agnd_src 0 vdd 0 0.5
 ragnd agnd_src agnd 1k
 XCAGND agnd 0 cap_cmim w=115.3u l=115.3u $ 20 pF of on-chip AGND decoupling
@@ -23,7 +24,7 @@ vin vin_src 0 pwl(0 0 10u {0.15*vdd}
 rvin vin_src vin 1k
 
 * the stage into the ADC's 2 pF
-Xdut vdd 0 vin vout agnd phi1 phi2 0 0 0 0 0 0 0 cal cal_int decision kettle_trim
+Xdut vdd 0 vin vout agnd phi1 phi2 0 0 0 0 0 0 0 cal cal_int decision vddt kettle_trim
 Xcload vout 0 cap_cmim w=36.46u l=36.46u
 
 .tran 10n 110u

@@ -15,7 +15,8 @@ vmag2 mag2 0 0
 vmag1 mag1 0 0
 vmag0 mag0 0 0
 vround round 0 0
-xdut inm agnd agnd out b b vdd 0 vdd sign mag4 mag3 mag2 mag1 mag0 round vdd 0 ota_core
+vtrim vdd vddt 0 $ the trim DAC supply, apart so that its current can be read
+xdut inm agnd agnd out b b vdd 0 vdd sign mag4 mag3 mag2 mag1 mag0 round vdd vddt 0 ota_core
 cload out 0 2p
 
 * servo holds out at AGND through inm
@@ -31,6 +32,10 @@ set high = $&supply
 let offset = v(inm) - v(agnd)
 let offset_mv = 1000*offset
 set offset_mv = $&offset_mv
+
+* share of the core current that the trim DAC and its dummy bank take at code 0
+let dac_share_pct = 100*i(vtrim)/(-i(vdd))
+print dac_share_pct
 
 * one magnitude bit at a time, sign set and clear
 foreach sign 1 0

@@ -4,11 +4,11 @@
 .include output_stage.spice
 .include trim_dac.spice
 
-.subckt ota_core inm inp agnd out b bo zload rst rst_b sign mag4 mag3 mag2 mag1 mag0 round vdd vss
+.subckt ota_core inm inp agnd out b bo zload rst rst_b sign mag4 mag3 mag2 mag1 mag0 round vdd vddt vss
 Xpair inm inp a z vdd vss input_pair
 Xdiode a z b bo agnd zload vdd vss super_diode
 Xout z out agnd rst rst_b vdd vss output_stage
-Xtrim z a agnd sign mag4 mag3 mag2 mag1 mag0 round vdd vss trim_dac
+Xtrim z a agnd sign mag4 mag3 mag2 mag1 mag0 round vddt vss trim_dac
 
 * wire budget of the redrawn core, until its extraction replaces it
 XCWA a vss cparasitic c=30f

@@ -30,7 +30,7 @@ vstim stim cm dc 0 ac 0
 
 * trim off, reset switches open
 .if (converter == 1)
-xdut inm inp agnd out b b vdd 0 vdd 0 0 0 0 0 0 0 vdd 0 ota_core
+xdut inm inp agnd out b b vdd 0 vdd 0 0 0 0 0 0 0 vdd vdd 0 ota_core
 .else
 xdut inm inp agnd out b b 0 vdd 0 0 0 0 0 0 0 vdd 0 ota_conventional
 .endif

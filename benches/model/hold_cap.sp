@@ -21,7 +21,7 @@ rcal 0 cal 1k
 rcalint 0 cal_int 1k
 Xclock phi1 phi2 cal cal_int s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b cmp_clk vdd 0 phase_driver
 Xsample vin agnd p x vout s1 s1b s2 s2b s3 s3b s4 s4b vdd 0 sampler
-Xota x agnd agnd vout b b vdd s5 s5b 0 0 0 0 0 0 0 vdd 0 ota_core
+Xota x agnd agnd vout b b vdd s5 s5b 0 0 0 0 0 0 0 vdd vdd 0 ota_core
 Xcmp vout agnd cmp_clk decision vdd 0 strongarm
 Xcload vout 0 cap_cmim w=36.46u l=36.46u
 

@@ -3,6 +3,7 @@ Kettle-Trim model stage: held offset and slew of the stage at trim code 0
 
 * supply ramp, AGND follows it
 vdd vdd 0 pwl(0 0 10u {vdd})
+vtrim vdd vddt 0 $ the trim DAC supply, apart so that its current can be read
 eagnd agnd_src 0 vdd 0 0.5
 ragnd agnd_src agnd 1k
 XCAGND agnd 0 cap_cmim w=115.3u l=115.3u $ 20 pF of on-chip AGND decoupling
@@ -20,7 +21,7 @@ vin vin_src 0 pwl(0 0 10u {vdd/2} 35.1u {vdd/2} 35.2u {0.85*vdd} 45.1u {0.85*vdd
 rvin vin_src vin 1k
 
 * the stage into the ADC's 2 pF
-Xdut vdd 0 vin vout agnd phi1 phi2 0 0 0 0 0 0 0 cal cal_int decision kettle_trim
+Xdut vdd 0 vin vout agnd phi1 phi2 0 0 0 0 0 0 0 cal cal_int decision vddt kettle_trim
 Xcload vout 0 cap_cmim w=36.46u l=36.46u
 
 .tran 50n 60u
