@@ -50,9 +50,9 @@ Xcload vout 0 cap_cmim w=36.46u l=36.46u
 .tran 50n 230u
 
 .control
-save vout vin agnd decision v(done_a) i(vdd) vdd v(sign_a) v(mag4_a) v(mag3_a) v(mag2_a) v(mag1_a)
-+ v(mag0_a) v(round_a) xdut.x xdut.xota.xtrim_g4 xdut.xota.xtrim_g3 xdut.xota.xtrim_g2
-+ xdut.xota.xtrim_g1 xdut.xota.xtrim_g0 xdut.xota.xtrim_gr
+save vout vin agnd agnd_src decision v(done_a) i(vdd) i(vtrim) vdd v(sign_a) v(mag4_a) v(mag3_a) v(mag2_a) v(mag1_a)
++ v(mag0_a) v(round_a) xdut.x xdut.xota.trim_g4 xdut.xota.trim_g3 xdut.xota.trim_g2
++ xdut.xota.trim_g1 xdut.xota.trim_g0 xdut.xota.trim_gr
 run
 
 * cycle count from release
@@ -93,9 +93,21 @@ if error_high > held_error_mv
   let held_error_mv = error_high
 end
 
-* supply power over the two cycles at AGND after calibration
+* supply power over the two cycles at AGND after calibration, and the trim DAC's share of it
+* The other blocks draw only switching current, so the share of the stage is close to that of the core.
 meas tran idd avg i(vdd) from=180.1u to=200.1u
+meas tran itrim avg i(vtrim) from=180.1u to=200.1u
 let power_uw = -1e6*idd*vsupply
+let dac_share_pct = -100*itrim/idd
+
+* AGND's largest excursion from its source over the held samples after calibration
+let agnd_error = v(agnd) - v(agnd_src)
+meas tran agnd_high max agnd_error from=180.1u to=230u
+meas tran agnd_low min agnd_error from=180.1u to=230u
+let agnd_excursion_mv = 1000*agnd_high
+if -1000*agnd_low > agnd_excursion_mv
+  let agnd_excursion_mv = -1000*agnd_low
+end
 * x outside the rails at the start of each normal hold after calibration
 meas tran x_max max v(xdut.x) from=185u to=230u
 meas tran x_min min v(xdut.x) from=185u to=230u
@@ -105,13 +117,13 @@ if -1000*x_min > x_excursion_mv
 end
 
 * trim step of the string, vdd/32 either side of AGND
-* The trim nodes are probed by their names in the extracted core (xtrim_g4 for xtrim/g4).
 let trim_step_v = vsupply/32
 
 * check every trial: unit gates at the strobe, and the decision against the offset at x
-* A trial's offset e is x minus AGND at the end of its reset cycle, and y is vout minus AGND at
-* the strobe. A line fitted to y against e over the trials that stay off the rails crosses zero
-* at the decision threshold referred to x.
+* A trial's offset e is x minus AGND at the end of its reset cycle, less x minus AGND once S2 has
+* opened in the integrate cycle (the pedestal that the search trims with it), and y is vout minus
+* AGND as phi2 falls, where the strobe starts. A line fitted to y against e over the trials that
+* stay off the rails crosses zero at the decision threshold referred to x.
 let gate_settle_pct = 0
 let threshold_trials = 0
 let decision_errors = 0
@@ -122,15 +134,18 @@ let sum_ey = 0
 let trial = 0
 while trial < 6
   let t_reset_end = 69.85u + 20u*trial
-  let t_strobe = 75.1u + 20u*trial
-  let t_latched = 79u + 20u*trial
+  let t_released = 75.05u + 20u*trial
+  let t_strobe = 79.9u + 20u*trial
+  let t_latched = 80.05u + 20u*trial
   meas tran x_end find v(xdut.x) at=$&t_reset_end
   meas tran agnd_end find v(agnd) at=$&t_reset_end
+  meas tran x_released find v(xdut.x) at=$&t_released
+  meas tran agnd_released find v(agnd) at=$&t_released
   meas tran out_strobe find v(vout) at=$&t_strobe
   meas tran agnd_strobe find v(agnd) at=$&t_strobe
   meas tran latched find v(decision) at=$&t_latched
   meas tran sign_now find v(sign_a) at=$&t_strobe
-  let e = x_end - agnd_end
+  let e = (x_end - agnd_end) - (x_released - agnd_released)
   let y = out_strobe - agnd_strobe
   if abs(y) < 0.25*vsupply
     let threshold_trials = threshold_trials + 1
@@ -150,7 +165,7 @@ while trial < 6
     let on_level = agnd_strobe + (vsupply - agnd_strobe)/16
   end
   foreach bit 4 3 2 1 0
-    meas tran gate find v(xdut.xota.xtrim_g{$bit}) at=$&t_strobe
+    meas tran gate find v(xdut.xota.trim_g{$bit}) at=$&t_strobe
     meas tran bit_now find v(mag{$bit}_a) at=$&t_strobe
     if bit_now > half
       let gate_error = 100*abs(gate - on_level)/trim_step_v
@@ -161,7 +176,7 @@ while trial < 6
       let gate_settle_pct = gate_error
     end
   end
-  meas tran gate find v(xdut.xota.xtrim_gr) at=$&t_strobe
+  meas tran gate find v(xdut.xota.trim_gr) at=$&t_strobe
   let gate_error = 100*abs(gate - agnd_strobe)/trim_step_v
   if gate_error > gate_settle_pct
     let gate_settle_pct = gate_error
@@ -170,7 +185,7 @@ while trial < 6
 end
 
 print cycles trim_code offset_signed_mv offset_mv held_error_mv power_uw
-print x_excursion_mv gate_settle_pct threshold_trials decision_errors
+print dac_share_pct agnd_excursion_mv x_excursion_mv gate_settle_pct threshold_trials decision_errors
 if threshold_trials > 1
   let slope = (threshold_trials*sum_ey - sum_e*sum_y)/(threshold_trials*sum_ee - sum_e*sum_e)
   let x_threshold_mv = -1000*(sum_y - slope*sum_e)/(threshold_trials*slope)

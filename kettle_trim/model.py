@@ -252,13 +252,18 @@ def search(trim, threshold):
 
 
 def trimmed_offset(stage, trim, threshold):
-    """Return the held-output offset after calibration."""
-    sign, magnitude = search(trim, threshold)
+    """Return the held-output offset after calibration.
+
+    The integrate cycle opens S2 as track does, so x starts the integration at the pedestal that
+    leaves hold_offset in hold, and the search trims the OTA to that level.
+    """
+    pedestal = -stage.hold_offset / (1 + stage.cp / stage.cs)
+    sign, magnitude = search(trim, threshold + pedestal)
     residual = trim.input_at(sign, magnitude, rounding=True)
     return (1 + stage.cp / stage.cs) * residual + stage.hold_offset
 
 
-def integration_gain(stage, time=5e-6):
+def integration_gain(stage, time=4.8e-6):
     """Return the OTA's open-loop gain from x to vout after integrating for time from reset."""
     tau_open = stage.dc_gain / (2 * math.pi * stage.gbw_hz)
     return stage.dc_gain * (1 - math.exp(-time / tau_open))

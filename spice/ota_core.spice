@@ -8,7 +8,8 @@
 Xpair inm inp a z vdd vss input_pair
 Xdiode a z b bo agnd zload vdd vss super_diode
 Xout z out agnd rst rst_b vdd vss output_stage
-Xtrim z a agnd sign mag4 mag3 mag2 mag1 mag0 round vddt vss trim_dac
+* unit gates at this level, so that the benches probe them by one name in schematic and extraction
+Xtrim z a agnd sign mag4 mag3 mag2 mag1 mag0 round trim_g4 trim_g3 trim_g2 trim_g1 trim_g0 trim_gr vddt vss trim_dac
 
 * wire budget of the redrawn core, until its extraction replaces it
 XCWA a vss cparasitic c=30f

@@ -83,9 +83,12 @@ XIS4 s4_p s4_n vdd vss phase_driver_inverter
 XDS4 s4_n s4 vdd vss phase_driver_inverter wn=0.5u wp=1u
 XDS4B s4_p s4b vdd vss phase_driver_inverter wn=0.5u wp=1u
 
-* Drive S2 on phi1e, and with S4 in calibration
-* s2b lags s2 by one inverter. A skew of 2 ns moves the pedestal by at most 0.14 mV.
-XNS2 phi1e s4_p s2_n vdd vss phase_driver_nor
+* Drive S2 on phi1e, and with S4 in reset cycles
+* In an integrate cycle S2 opens on phi1e exactly as in track, so its charge lands on x and the
+* search trims it with the offset. s2b lags s2 by one inverter. A skew of 2 ns moves the pedestal
+* by at most 0.14 mV.
+XNS2A s4_n integ s2_hold vdd vss phase_driver_nor
+XNS2 phi1e s2_hold s2_n vdd vss phase_driver_nor
 XIS2 s2_n s2_p vdd vss phase_driver_inverter
 XDS2 s2_n s2 vdd vss phase_driver_inverter wn=0.5u wp=1u
 XDS2B s2_p s2b vdd vss phase_driver_inverter wn=0.5u wp=1u
@@ -97,20 +100,24 @@ XIS3 s3_n s3_p vdd vss phase_driver_inverter
 XDS3 s3_n s3 vdd vss phase_driver_inverter wn=2u wp=4u $ 10 um2 of S3 NMOS gate
 XDS3B s3_p s3b vdd vss phase_driver_inverter wn=1u wp=2u $ 3 um2 of S3 PMOS gate
 
-* Drive S5 and S6 from phi1 until phi2 rises, outside integrate cycles
-* S5 stays closed through the gap after phi1, so vout stays parked while S1 opening moves p and
-* x. Two more delay stages after phi1d set the latch 10 ns or more after phi1 rises, once
-* cal_int has settled, so S5 does not pulse at the start of an integrate cycle. phi2 clears it.
+* Drive S5 and S6 from phi1 until phi2 rises
+* S5 stays closed through the gap after phi1, so vout stays parked while S1 or S2 opening moves p
+* and x. In an integrate cycle the park holds vout at AGND until phi2, so the integration starts
+* from AGND after S2's charge has landed. Two more delay stages after phi1d set the latch 10 ns
+* or more after phi1 rises. phi2 clears it.
 XD5 phi1d delay5 vdd vss phase_driver_delay
 XD6 delay5 phi1_late vdd vss phase_driver_delay
-XNS5 phi1_late integ_b park_set_b vdd vss phase_driver_nand
+XNS5 phi1_late park_set_b vdd vss phase_driver_inverter
 XLS5A park_set_b park_b park vdd vss phase_driver_nand
 XLS5B phi2_b park park_b vdd vss phase_driver_nand
 XDS5 park_b s5 vdd vss phase_driver_inverter wn=1u wp=2u $ S5 and 4 um2 of S6 NMOS gate
 XDS5B park s5b vdd vss phase_driver_inverter wn=1u wp=2u $ S5 and S6 PMOS gates
 
-* Strobe the comparator on phi2 of integrate cycles
-XNCMP phi2_buf integ cmp_n vdd vss phase_driver_nand
+* Strobe the comparator after phi2 of integrate cycles
+* The strobe spans the gap from phi2 falling to phi1 rising, after 4.8 us of integration, and the
+* decision is held for the logic's phi1 edge. The park latch keeps it out of the gap after phi1.
+XNGAP phi1e phi2_buf gap vdd vss phase_driver_nor
+XNCMP gap park_b integ cmp_n vdd vss phase_driver_nand3
 XDCMP cmp_n cmp_clk vdd vss phase_driver_inverter wn=1u wp=2u $ comparator clock input
 
 * Output wires, about 50 um each

@@ -1,5 +1,5 @@
 * Trim DAC
-.subckt trim_dac z a agnd sign mag4 mag3 mag2 mag1 mag0 round vdd vss
+.subckt trim_dac z a agnd sign mag4 mag3 mag2 mag1 mag0 round g4 g3 g2 g1 g0 gr vdd vss
 * Minimum inverter for the switch controls
 .subckt trim_inv in out vdd vss
 XMN out in vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, static control

@@ -5,7 +5,7 @@
 module cal_seq_reset_tb;
 
   localparam real PERIOD = 10000.0;
-  localparam real STROBE = 7500.0;
+  localparam real STROBE = 9900.0;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'bx;

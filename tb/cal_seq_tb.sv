@@ -5,7 +5,7 @@
 module cal_seq_tb;
 
   localparam real PERIOD = 10000.0;
-  localparam real STROBE = 7500.0;
+  localparam real STROBE = 9900.0;
   localparam int  DONE_EDGE = 15;
   localparam int  HOLD_CYCLES = 20;
   localparam int  RANDOM_CASES = 300;
@@ -135,7 +135,7 @@ module cal_seq_tb;
     if (armed && rst_n && round && !done) fail("round before done");
   end
 
-  // Latch the comparator on phi2, with a meaningful result only after a reset cycle
+  // Latch the comparator as phi2 falls, with a meaningful result only after a reset cycle
   always @(posedge clk) begin
     #(STROBE);
     if (rst_n && cal && cal_int && previous_cal && !previous_cal_int) begin

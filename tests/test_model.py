@@ -103,6 +103,23 @@ def test_curvature_round_trip():
     assert trim.input_at(False, 0, rounding=True) == pytest.approx(-2.7e-3 + 0.59e-3, abs=1e-12)
 
 
+@pytest.mark.parametrize("hold_offset", [-0.6e-3, 0.9e-3])
+def test_search_trims_the_pedestal_with_the_offset(hold_offset):
+    print(f"model: trimmed offset with a pedestal of {hold_offset * 1e3:.1f} mV in hold")
+    trim = linear_trim(1.03e-3, unit=0.1e-3)
+    plain = stage(cp=0.25e-12)
+    plain.hold_offset = hold_offset
+    assert abs(model.trimmed_offset(plain, trim, 0.0)) <= 1.25 * 0.05e-3 + 1e-12
+    untrimmed = model.trimmed_offset(plain, trim, hold_offset / 1.25)
+    assert untrimmed == pytest.approx(hold_offset, abs=1.25 * 0.05e-3)
+
+
+def test_integration_gain_over_phi2():
+    plain = stage(gain=1000.0, gbw=4e6)
+    tau_open = 1000.0 / (2 * math.pi * 4e6)
+    assert model.integration_gain(plain) == pytest.approx(1000.0 * (1 - math.exp(-4.8e-6 / tau_open)))
+
+
 def test_offset_draws_without_spread_repeat_the_nominal():
     plain = stage()
     trim = linear_trim(10.3e-3)
