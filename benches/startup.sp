@@ -24,43 +24,45 @@ Xcload vout 0 cap_cmim w=36.46u l=36.46u
 .tran 10n 110u
 
 .control
-save vdd vout agnd xdut.xota.a
+save vdd vout agnd xdut.xota.a xdut.b
 run
-set tranplot = $curplot
 meas tran supply_final find v(vdd) at=109u
 let threshold = 0.9*supply_final
 meas tran t90 when v(vdd)=$&threshold rise=1
-set t90 = "$&t90"
-
-* held output and node a at the end of each hold phase
-meas tran held_final find v(vout) at=109.8u
-meas tran a_final find v(xdut.xota.a) at=109.8u
-meas tran agnd_final find v(agnd) at=109.8u
-set held_final = "$&held_final"
-set a_final = "$&a_final"
+meas tran a_final find v(xdut.xota.a) at=109.85u
+meas tran agnd_final find v(agnd) at=109.85u
 let a_offset_mv = 1000*(a_final - agnd_final)
-set a_offset_mv = "$&a_offset_mv"
 
-* settled from the first sample after which every sample stays in its band
-let settled_at = 109.8u
-let k = 10
-while k >= 0
-  let t_hold = 9.8u + k*10u
-  meas tran held find v(vout) at=$&t_hold
-  meas tran node_a find v(xdut.xota.a) at=$&t_hold
-  let out_error = abs(held - $held_final)
-  let a_error = abs(node_a - $a_final)
-  if out_error > 1m
-    break
+* compare each cycle with the last one at 20 points a cycle, 0.5 us apart
+* Nodes a and b must stay within 5 mV and vout within 1 mV of the same point of the last
+* cycle, which holds the clock kicks of the steady state. Settling reads on that 0.5 us grid.
+let settled_at = 0
+let cycle = 0
+while cycle < 10
+  let point = 0
+  while point < 20
+    let t_now = 10u*cycle + 0.35u + 0.5u*point
+    let t_last = 100u + 0.35u + 0.5u*point
+    meas tran a_now find v(xdut.xota.a) at=$&t_now
+    meas tran a_last find v(xdut.xota.a) at=$&t_last
+    meas tran b_now find v(xdut.b) at=$&t_now
+    meas tran b_last find v(xdut.b) at=$&t_last
+    meas tran out_now find v(vout) at=$&t_now
+    meas tran out_last find v(vout) at=$&t_last
+    if abs(a_now - a_last) > 5m
+      let settled_at = t_now + 0.5u
+    end
+    if abs(b_now - b_last) > 5m
+      let settled_at = t_now + 0.5u
+    end
+    if abs(out_now - out_last) > 1m
+      let settled_at = t_now + 0.5u
+    end
+    let point = point + 1
   end
-  if a_error > 5m
-    break
-  end
-  let settled_at = t_hold
-  let k = k - 1
+  let cycle = cycle + 1
 end
-let settle_us = 1e6*(settled_at - $t90)
-print settle_us
-echo "a_offset_mv = $a_offset_mv"
+let settle_us = 1e6*(settled_at - t90)
+print settle_us a_offset_mv
 .endc
 .end

@@ -1,6 +1,7 @@
 * Sampler block testbench
 .include ../../spice/sampler.spice
 .include ../../spice/phase_driver.spice
+.include ../../spice/ota_core.spice
 .options method=gear reltol=1e-4
 
 Vdd vdd 0 {vdd}
@@ -12,8 +13,6 @@ Vphi2 phi2_src 0 pulse(0 {vdd} 5.2u 2n 2n 4.8u 10u)
 Rphi1 phi1_src phi1 1k
 Rphi2 phi2_src phi2 1k
 Xdriver phi1 phi2 0 0 s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b cmp_clk vdd 0 phase_driver
-Cs5 s5 0 5f
-Cs5b s5b 0 5f
 
 * AGND and the input behind 1 kohm
 * One level a cycle, set 1 us into the hold before: 50%, 15%, 85%, 15%, 50%, 50%, 15%, 57%.
@@ -25,45 +24,37 @@ Vin vin_src 0 pwl(0 {0.5*vdd} 6u {0.5*vdd} 6.01u {0.15*vdd} 16u {0.15*vdd} 16.01
 + 66u {0.15*vdd} 66.01u {0.57*vdd})
 Rin vin_src vin 1k
 
-* OTA stand-in, only in this testbench
-* A transconductor of 50 uS into 100 Mohm (gain 5000, 4 MHz into 2 pF) with 60 fF at its
-* input, in place of ota_core. A transmission gate on s5 parks its output at AGND through
-* track, as S5 parks the real output near its trip point. The 10 Gohm at its input gives x a
-* DC level for the operating point.
-Cinput x 0 60f
-Rinput x agnd 10g
-Gota 0 out agnd x 50u
-Rota out agnd 100meg
-Cload out 0 2p
-XPARKN out s5 agnd 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPARKP out s5b agnd vdd sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* the OTA core at trim code 0 into the ADC's 2 pF
+Xota x agnd agnd out b b vdd s5 s5b 0 0 0 0 0 0 0 vdd vdd 0 ota_core
+Xcload out 0 cap_cmim w=36.46u l=36.46u
 
 Xsampler vin agnd p x out s1 s1b s2 s2b s3 s3b s4 s4b vdd 0 sampler
 
 * Feedback factor and Cx in hold
 * One copy is driven at p to give Cs / (Cs + Cx), the other is driven with 1 uA at x to give
-* Cs + Cx; x takes its DC level from AGND through 1 Gohm.
+* Cs + Cx; x takes its DC level from AGND through 1 Gohm. Each x carries the input of an OTA
+* core whose output is parked, so that its input stays at a defined bias.
 Vbeta_p pb 0 dc {vdd/2} ac 1
-Cbeta_x xb 0 60f
 Rbeta_x xb agnd_src 1g
 Xbeta agnd_src agnd_src pb xb agnd_src 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 sampler
+Xbeta_ota xb agnd_src agnd_src outb bb bb vdd vdd 0 0 0 0 0 0 0 0 vdd vdd 0 ota_core
+Xbeta_load outb 0 cap_cmim w=36.46u l=36.46u
 Vtotal_p pt 0 dc {vdd/2}
-Ctotal_x xt 0 60f
 Rtotal_x xt agnd_src 1g
 Itotal 0 xt dc 0 ac 1u
 Xtotal agnd_src agnd_src pt xt agnd_src 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 sampler
+Xtotal_ota xt agnd_src agnd_src outt bt bt vdd vdd 0 0 0 0 0 0 0 0 vdd vdd 0 ota_core
+Xtotal_load outt 0 cap_cmim w=36.46u l=36.46u
 
 * On-resistance of S1, S2 and S3, 1 mV across each closed switch
 Vron_level level 0 {vdd/2}
 Vron_s1 level vin_r1 0
 Vdrop_s1 p_r1s level 1m
 Xron_s1 vin_r1 agnd_src p_r1s xr1 agnd_src vdd 0 vdd 0 0 vdd 0 vdd vdd 0 sampler
-Cron_x1 xr1 0 60f
 Rron_x1 xr1 agnd_src 1g
 Vron_s3 level out_r3 0
 Vdrop_s3 p_r3s level 1m
 Xron_s3 agnd_src agnd_src p_r3s xr3 out_r3 0 vdd 0 vdd vdd 0 0 vdd vdd 0 sampler
-Cron_x3 xr3 0 60f
 Rron_x3 xr3 agnd_src 1g
 Vron_s2 agnd_r2 0 {vdd/2}
 Vdrop_s2 xr2 agnd_r2 1m
@@ -96,7 +87,8 @@ let settle_57 = abs(across_57 - source_57) / (0.42 * supply)
 print settle_15 settle_50 settle_57 settle_85
 
 * Compare the held output 100 ns before phi2 falls with the tracked level
-* The last of these cycles tracks AGND after AGND, so its error is the pedestal alone.
+* The last of these cycles tracks AGND after AGND, so its error is the pedestal and the untrimmed
+* offset of the OTA at code 0.
 meas tran held_85 find v(out) at=29.9u
 meas tran held_15 find v(out) at=39.9u
 meas tran held_50 find v(out) at=49.9u
