@@ -8,7 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/model/dev.toml"
-CORNER = "typical"
+CORNERS = ("typical", "slow_cold", "fast_hot")
+OFFSETS_V = (-0.05, 0.0, 0.05)
 OUT = ROOT / "build" / "cmrr"
 RUNS = OUT / "runs"
 DOC = ROOT / "doc" / "cmrr.md"
@@ -26,7 +27,7 @@ def log(text):
 
 def command():
     converters = ",".join(str(converter) for converter in sorted(CONVERTERS))
-    return ["signoff", "sim", CONFIG, "cmrr", "--corner", CORNER, "--at", f"converter={converters}",
+    return ["signoff", "sim", CONFIG, "cmrr", "--corner", ",".join(CORNERS), "--at", f"converter={converters}",
             "-j", "2", "--out", str(RUNS.relative_to(ROOT))]
 
 
@@ -89,6 +90,15 @@ def summarise(points):
     }
 
 
+def at_offset(points, offset):
+    """Return CMRR (dB) at the level offset (V) from the middle one, which the sweep must hold."""
+    middle = points[len(points) // 2]["level_v"]
+    found = [point for point in points if abs(point["level_v"] - middle - offset) < 1e-3]
+    if not found:
+        raise ValueError(f"no common-mode level at {offset * 1e3:+.0f} mV from {middle:.3f} V")
+    return found[0]["cmrr_db"]
+
+
 def span(points):
     """Return how far the output offset moves over the levels, in mV."""
     offsets = [point["out_error_mv"] for point in points]
@@ -109,8 +119,8 @@ def read(path):
     return points, summary
 
 
-def run_log(converter):
-    folder = RUNS / "spec" / "cmrr" / f"{CORNER}_converter_{float(converter)}"
+def run_log(corner, converter):
+    folder = RUNS / "spec" / "cmrr" / f"{corner}_converter_{float(converter)}"
     return folder / "run.log"
 
 
@@ -119,15 +129,18 @@ def picture(results):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(5.5, 3.2), dpi=100)
-    for converter, (points, _) in results.items():
-        axes.plot([point["level_v"] for point in points], [point["cmrr_db"] for point in points],
-                  marker="o", label=CONVERTERS[converter])
-    axes.set_xlabel("input common mode (V), AGND at mid-supply")
-    axes.set_ylabel("CMRR at 10 Hz (dB)")
-    axes.set_title("Converter CMRR, schematic, typical", fontsize=10)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
+    figure, panels = plt.subplots(1, len(CORNERS), figsize=(9.0, 3.0), dpi=100, sharey=True)
+    for axes, corner in zip(panels, CORNERS):
+        for converter, name in CONVERTERS.items():
+            points, _ = results[corner, converter]
+            middle = points[len(points) // 2]["level_v"]
+            axes.plot([1e3 * (point["level_v"] - middle) for point in points], [point["cmrr_db"] for point in points],
+                      marker="o", markersize=3, label=name)
+        axes.set_title(corner, fontsize=9)
+        axes.set_xlabel("common mode from AGND (mV)", fontsize=8)
+        axes.grid(True, alpha=0.3)
+    panels[0].set_ylabel("CMRR at 10 Hz (dB)")
+    panels[0].legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(PICTURE)
     log(f"wrote {PICTURE.relative_to(ROOT)}")
@@ -135,8 +148,6 @@ def picture(results):
 
 def document(results):
     shell = " ".join(command())
-    super_points, super_summary = results[1]
-    conventional_points, conventional_summary = results[0]
     lines = [
         "# Converter CMRR",
         "",
@@ -147,51 +158,46 @@ def document(results):
         "",
         "## Running it",
         "",
-        "You run `python3 -m kettle_trim.cmrr`, which calls",
+        "You run `make cmrr`, which calls",
         "",
         f"    {shell}",
         "",
-        "and writes this page and cmrr.png from the two run logs. Both converters are schematic netlists at the",
-        "typical corner (tt, 0.8 V, 27 C). The conventional core is benches/cmrr/ota_conventional.spice, which",
+        "and writes this page and cmrr.png from the six run logs. Both converters are schematic netlists at the",
+        "three sign-off corners. The conventional core is benches/cmrr/ota_conventional.spice, which",
         "differs from the OTA core only in its converter (benches/cmrr/conventional_diode.spice).",
         "",
         "## Testbench",
         "",
-        "The inputs inm and inp move together from 0.3 to 0.5 V in 25 mV steps, while AGND stays at",
-        "mid-supply through 1 kohm. AGND is held because in the stage it is a fixed reference for the aux",
+        "The inputs inm and inp move together from AGND - 100 mV to AGND + 100 mV in 25 mV steps, while AGND",
+        "stays at mid-supply through 1 kohm. AGND is held because in the stage it is a fixed reference for the aux",
         "amplifier and the trim units, and it does not follow the inputs. A sweep that moved it would shift those",
         "biases as well, and the figure would no longer isolate the converter.",
         "The trim DAC is off (code 0) and the reset switches are open. A DC servo on inm holds the output near",
         "mid-supply through 1 GH and opens above 1 mHz, as in the openloop bench. Its gain is 1, so the output",
-        "sits off mid-supply by the input offset, which the table lists. The load is 2 pF of cap_cmim.",
+        "sits off mid-supply by the input offset. The load is 2 pF of cap_cmim.",
         "",
         "At each level the bench runs two AC analyses at 10 Hz: 0.5 V on inm against -0.5 V on inp for the",
         "differential gain, and 1 V on both for the common-mode gain. CMRR is their ratio in dB.",
         "",
         "## Results",
         "",
-        "| Common mode (V) | Super diode CMRR (dB) | Conventional CMRR (dB) | Super diode output from mid (mV) | Conventional output from mid (mV) |",
-        "|---|---|---|---|---|",
+        "| Corner | Converter | AGND - 50 mV (dB) | AGND (dB) | AGND + 50 mV (dB) | Worst over +-100 mV (dB) | Output offset span (mV) |",
+        "|---|---|---|---|---|---|---|",
     ]
-    for super_point, conventional_point in zip(super_points, conventional_points):
-        lines.append(f"| {super_point['level_v']:.3f} | {super_point['cmrr_db']:.1f} | "
-                     f"{conventional_point['cmrr_db']:.1f} | {super_point['out_error_mv']:.1f} | "
-                     f"{conventional_point['out_error_mv']:.1f} |")
+    for corner in CORNERS:
+        for converter, name in CONVERTERS.items():
+            points, summary = results[corner, converter]
+            low, mid, high = (at_offset(points, offset) for offset in OFFSETS_V)
+            worst_mv = 1e3 * (summary["worst_level_v"] - summary["mid_level_v"])
+            lines.append(f"| {corner} | {name} | {low:.1f} | {mid:.1f} | {high:.1f} | "
+                         f"{summary['worst_db']:.1f} at {worst_mv:+.0f} mV | {span(points):.1f} |")
     lines += [
         "",
-        f"At mid-supply the super diode gives {super_summary['mid_db']:.1f} dB and the conventional converter",
-        f"{conventional_summary['mid_db']:.1f} dB. Over the range the worst figures are"
-        f" {super_summary['worst_db']:.1f} dB at {super_summary['worst_level_v']:.3f} V",
-        f"and {conventional_summary['worst_db']:.1f} dB at {conventional_summary['worst_level_v']:.3f} V."
-        " The output offset moves with the common mode by"
-        f" {span(conventional_points):.1f} mV for the conventional converter and by {span(super_points):.1f} mV"
-        " for the super diode.",
-        "The sharp peaks of the super diode are levels where its small common-mode gain dips through a null.",
+        "Sharp peaks in the curves are levels where a small common-mode gain dips through a null.",
         "",
-        "![CMRR against input common mode, schematic, typical](cmrr.png)",
+        "![CMRR against input common mode, schematic, three corners](cmrr.png)",
         "",
-        "Only the typical corner was run. Mismatch is not included, so these figures are the systematic",
-        "rejection of each converter.",
+        "Mismatch is not included, so these figures are the systematic rejection of each converter.",
         "",
     ]
     DOC.write_text("\n".join(lines))
@@ -208,16 +214,18 @@ def main():
         log(f"see {(OUT / 'cmrr.log').relative_to(ROOT)}")
         return 1
 
-    # read both runs
+    # read the runs, both converters at each corner
     results = {}
-    for converter, name in CONVERTERS.items():
-        points, summary = read(run_log(converter))
-        results[converter] = (points, summary)
-        log(f"{name}: cmrr_mid_db = {summary['mid_db']:.2f}, low end {summary['low_db']:.2f}, "
-            f"high end {summary['high_db']:.2f}, worst {summary['worst_db']:.2f} at {summary['worst_level_v']:.3f} V")
-    levels = [[point["level_v"] for point in results[converter][0]] for converter in CONVERTERS]
-    if any(abs(a - b) > 1e-6 for a, b in zip(*levels)) or len(levels[0]) != len(levels[1]):
-        raise ValueError("the two runs swept different common-mode levels")
+    for corner in CORNERS:
+        for converter, name in CONVERTERS.items():
+            points, summary = read(run_log(corner, converter))
+            results[corner, converter] = (points, summary)
+            low, mid, high = (at_offset(points, offset) for offset in OFFSETS_V)
+            log(f"{corner}, {name}: cmrr at AGND - 50 mV {low:.2f} dB, at AGND {mid:.2f} dB, "
+                f"at AGND + 50 mV {high:.2f} dB, worst {summary['worst_db']:.2f} dB at {summary['worst_level_v']:.3f} V")
+        levels = [[point["level_v"] for point in results[corner, converter][0]] for converter in CONVERTERS]
+        if len(levels[0]) != len(levels[1]) or any(abs(a - b) > 1e-6 for a, b in zip(*levels)):
+            raise ValueError(f"the two runs at {corner} swept different common-mode levels")
 
     document(results)
     picture(results)

@@ -99,3 +99,21 @@ def test_wrong_mid_figure_fails(tmp_path):
     path.write_text(run_text(LEVELS, mid=30.0))
     with pytest.raises(ValueError, match="middle level"):
         cmrr.read(path)
+
+
+def test_levels_either_side_of_agnd():
+    print("cmrr: the levels 50 mV either side of the middle are read in both orders")
+    levels = [(0.35, 40.0, 10.0), (0.375, 40.0, 0.0), (0.4, 44.0, 0.0), (0.425, 40.0, 5.0), (0.45, 40.0, 20.0)]
+    points = cmrr.curve(run_text(levels))
+    assert cmrr.at_offset(points, -0.05) == pytest.approx(30.0)
+    assert cmrr.at_offset(points, 0.0) == pytest.approx(44.0)
+    assert cmrr.at_offset(points, 0.05) == pytest.approx(20.0)
+    flipped = cmrr.curve(run_text([(level, 40.0, 30.0 - common) for level, _, common in levels]))
+    assert cmrr.at_offset(flipped, -0.05) == pytest.approx(20.0)
+    assert cmrr.at_offset(flipped, 0.05) == pytest.approx(30.0)
+
+
+def test_level_outside_the_sweep_fails():
+    print("cmrr: a level that the sweep did not reach is an error")
+    with pytest.raises(ValueError, match="no common-mode level"):
+        cmrr.at_offset(cmrr.curve(run_text(LEVELS)), 0.05)
