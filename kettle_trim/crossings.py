@@ -11,13 +11,14 @@ CONFIG = "benches/crossings/crossings.toml"
 OUT = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.md"
 
-CORNERS = ["fast_hot_low", "ss_hot", "ff_cold", "sf_cold", "sf_hot", "fs_cold", "fs_hot",
+CORNERS = ["fast_hot_low", "ss_hot", "ff_cold", "sf_cold", "sf_hot", "sf_hot_high", "fs_cold", "fs_hot",
            "mos_slow_passives_fast", "mos_fast_passives_slow"]
 LOCKED = ["typical", "slow_cold", "fast_hot"]
 
 # name, benches, corners, levels file, what it shows
 RUNS = [
-    ("corners", ["openloop", "hold_loop", "diode_loop", "cal", "linearity"], CORNERS, "benches/levels.param",
+    ("corners", ["openloop", "hold_loop", "diode_loop", "cal", "linearity", "thd", "startup", "trim"], CORNERS,
+     "benches/levels.param",
      "Process, supply and temperature crossings, every block in the stage on its nominal draw."),
     ("rail_inputs", ["cal"], LOCKED, "benches/crossings/rail_inputs.param",
      "Inputs at 2% and 98% of the supply in place of 15% and 85% in the cal bench."),
