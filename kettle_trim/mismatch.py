@@ -35,15 +35,22 @@ def figures(log):
 
 
 def summarise(draws, limit=LIMIT_MV):
-    """Return count, worst, mean, sigma and misses of a corner's draws; a failed draw is a miss."""
-    values = [draw["offset_mv"] for draw in draws if draw is not None]
+    """Return count, worst magnitude, signed mean and sigma, and misses of a corner's draws.
+
+    A failed draw is a miss. The mean and sigma are those of the signed offset, so a shift common to
+    every draw shows as a mean away from zero.
+    """
+    ran = [draw for draw in draws if draw is not None]
     failed = sum(draw is None for draw in draws)
-    if not values:
+    if not ran:
         raise ValueError("no draw gave an offset")
-    mean = sum(values) / len(values)
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / len(values))
-    return {"count": len(draws), "worst_mv": max(values), "mean_mv": mean, "sigma_mv": sigma,
-            "over_limit": sum(value > limit for value in values), "failed": failed}
+    magnitudes = [draw["offset_mv"] for draw in ran]
+    signed = [draw["offset_signed_mv"] for draw in ran]
+    mean = sum(signed) / len(signed)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in signed) / len(signed))
+    return {"count": len(draws), "worst_mv": max(magnitudes), "mean_mv": mean, "sigma_mv": sigma,
+            "least_mv": min(signed), "greatest_mv": max(signed),
+            "over_limit": sum(value > limit for value in magnitudes), "failed": failed}
 
 
 def collect(corner):
@@ -96,12 +103,14 @@ def main():
              f"the cal bench with `signoff sim {CONFIG} cal --samples {SAMPLES}` at each corner, on the extracted",
              "OTA core and the other blocks' schematics. The draws are signoff's fixed seeds 1 to 32. The limit is",
              f"the specification's {LIMIT_MV:g} mV, and a draw that gave no figure counts as a miss.", "",
-             "| Corner | Draws | Worst (mV) | Mean (mV) | Sigma (mV) | Over the limit | Failed runs |",
-             "|---|---|---|---|---|---|---|"]
+             "The mean, sigma and range are those of the signed offset, the worst is the largest magnitude.", "",
+             "| Corner | Draws | Worst (mV) | Mean (mV) | Sigma (mV) | Least to greatest (mV) | Over the limit | Failed runs |",
+             "|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         row = summarise(results[corner])
-        lines.append(f"| {corner} | {row['count']} | {row['worst_mv']:.2f} | {row['mean_mv']:.2f} | "
-                     f"{row['sigma_mv']:.2f} | {row['over_limit']} | {row['failed']} |")
+        lines.append(f"| {corner} | {row['count']} | {row['worst_mv']:.2f} | {row['mean_mv']:+.2f} | "
+                     f"{row['sigma_mv']:.2f} | {row['least_mv']:+.2f} to {row['greatest_mv']:+.2f} | "
+                     f"{row['over_limit']} | {row['failed']} |")
     lines += ["", "Worst figures of the mends over every draw that ran:", "",
               "| Corner | Unit gate settling at a strobe (% of a step) | Decision threshold at x (mV) | Wrong decisions |",
               "|---|---|---|---|"]

@@ -33,16 +33,27 @@ def test_missing_and_garbled_runs_fail(tmp_path):
 
 
 def test_summary_in_both_orders():
-    print("mismatch: worst, mean, sigma and misses in either order of the draws")
-    draws = [{"offset_mv": 0.5}, {"offset_mv": 2.5}, None]
+    print("mismatch: worst magnitude, signed mean and sigma, and misses in either order of the draws")
+    draws = [{"offset_mv": 0.5, "offset_signed_mv": -0.5}, {"offset_mv": 2.5, "offset_signed_mv": 2.5}, None]
     for order in (draws, draws[::-1]):
         row = mismatch.summarise(order)
         assert row["worst_mv"] == pytest.approx(2.5)
-        assert row["mean_mv"] == pytest.approx(1.5)
-        assert row["sigma_mv"] == pytest.approx(1.0)
+        assert row["mean_mv"] == pytest.approx(1.0)
+        assert row["sigma_mv"] == pytest.approx(1.5)
+        assert row["least_mv"] == pytest.approx(-0.5)
+        assert row["greatest_mv"] == pytest.approx(2.5)
         assert row["over_limit"] == 1
         assert row["failed"] == 1
         assert row["count"] == 3
+
+
+def test_worst_is_the_largest_magnitude():
+    print("mismatch: a large negative offset is the worst draw")
+    draws = [{"offset_mv": 1.8, "offset_signed_mv": -1.8}, {"offset_mv": 0.4, "offset_signed_mv": 0.4}]
+    for order in (draws, draws[::-1]):
+        row = mismatch.summarise(order)
+        assert row["worst_mv"] == pytest.approx(1.8)
+        assert row["mean_mv"] == pytest.approx(-0.7)
 
 
 def test_no_draw_fails():
