@@ -51,8 +51,9 @@ Xcload vout 0 cap_cmim w=36.46u l=36.46u
 
 .control
 save vout vin agnd agnd_src decision v(done_a) i(vdd) i(vtrim) vdd v(sign_a) v(mag4_a) v(mag3_a) v(mag2_a) v(mag1_a)
-+ v(mag0_a) v(round_a) xdut.x xdut.xota.trim_g4 xdut.xota.trim_g3 xdut.xota.trim_g2
-+ xdut.xota.trim_g1 xdut.xota.trim_g0 xdut.xota.trim_gr
++ v(mag0_a) v(round_a) xdut.x xdut.xota.trim_hi xdut.xota.trim_lo xdut.xota.trim_gr
++ xdut.xota.trim_g4 xdut.xota.trim_g3 xdut.xota.trim_g2 xdut.xota.trim_g1 xdut.xota.trim_g0
++ xdut.xota.trim_ga4 xdut.xota.trim_ga3 xdut.xota.trim_ga2 xdut.xota.trim_ga1 xdut.xota.trim_ga0
 run
 
 * cycle count from release
@@ -116,10 +117,10 @@ if -1000*x_min > x_excursion_mv
   let x_excursion_mv = -1000*x_min
 end
 
-* trim step of the string, vdd/32 either side of AGND
-let trim_step_v = vsupply/32
-
-* check every trial: unit gates at the strobe, and the decision against the offset at x
+* check every trial: unit gates against their taps at the strobe, and the decision against the offset at x
+* A bit's gate on z goes to the high tap with sign clear and to the low tap with sign set, its twin
+* on a the other way, and both rest at AGND when the bit is off. The error is in percent of the
+* tap's step from AGND, so the string's own mismatch does not count as settling.
 * A trial's offset e is x minus AGND at the end of its reset cycle, less x minus AGND once S2 has
 * opened in the integrate cycle (the pedestal that the search trims with it), and y is vout minus
 * AGND as phi2 falls, where the strobe starts. A line fitted to y against e over the trials that
@@ -159,25 +160,31 @@ while trial < 6
       let decision_errors = decision_errors + 1
     end
   end
+  meas tran tap_high find v(xdut.xota.trim_hi) at=$&t_strobe
+  meas tran tap_low find v(xdut.xota.trim_lo) at=$&t_strobe
+  let step_v = (tap_high - tap_low)/2
   if sign_now > half
-    let on_level = agnd_strobe - agnd_strobe/16
+    let level_z = tap_low
+    let level_a = tap_high
   else
-    let on_level = agnd_strobe + (vsupply - agnd_strobe)/16
+    let level_z = tap_high
+    let level_a = tap_low
   end
   foreach bit 4 3 2 1 0
-    meas tran gate find v(xdut.xota.trim_g{$bit}) at=$&t_strobe
+    meas tran gate_z find v(xdut.xota.trim_g{$bit}) at=$&t_strobe
+    meas tran gate_a find v(xdut.xota.trim_ga{$bit}) at=$&t_strobe
     meas tran bit_now find v(mag{$bit}_a) at=$&t_strobe
     if bit_now > half
-      let gate_error = 100*abs(gate - on_level)/trim_step_v
+      let gate_error = 100*max(abs(gate_z - level_z), abs(gate_a - level_a))/step_v
     else
-      let gate_error = 100*abs(gate - agnd_strobe)/trim_step_v
+      let gate_error = 100*max(abs(gate_z - agnd_strobe), abs(gate_a - agnd_strobe))/step_v
     end
     if gate_error > gate_settle_pct
       let gate_settle_pct = gate_error
     end
   end
-  meas tran gate find v(xdut.xota.trim_gr) at=$&t_strobe
-  let gate_error = 100*abs(gate - agnd_strobe)/trim_step_v
+  meas tran gate_z find v(xdut.xota.trim_gr) at=$&t_strobe
+  let gate_error = 100*abs(gate_z - agnd_strobe)/step_v
   if gate_error > gate_settle_pct
     let gate_settle_pct = gate_error
   end
