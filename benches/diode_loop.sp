@@ -3,6 +3,7 @@ Kettle-Trim diode_loop: super-diode loop gain broken at node b
 .include $ROOT/spice/sampler.spice
 .include $ROOT/spice/phase_driver.spice
 .include $ROOT/spice/strongarm.spice
+.param zload_on=1
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -19,10 +20,14 @@ rphi2 phi2_src phi2 1k
 rcal 0 cal 1k
 rcalint 0 cal_int 1k
 
+* I6' load switch, in while zload_on is 1
+vzload zload_src 0 {zload_on*vdd}
+rzload zload_src zload 1k
+
 * the stage in hold at the least load, with the super-diode loop opened between bo and b
 Xclock phi1 phi2 cal cal_int s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b cmp_clk vdd 0 phase_driver
 Xsample vin agnd p x vout s1 s1b s2 s2b s3 s3b s4 s4b vdd 0 sampler
-Xota x agnd agnd ota b bo vdd s5 s5b 0 0 0 0 0 0 0 vdd vdd 0 ota_core
+Xota x agnd agnd ota b bo zload s5 s5b 0 0 0 0 0 0 0 vdd vdd 0 ota_core
 Xcmp vout agnd cmp_clk decision vdd 0 strongarm
 cload vout 0 1p
 
