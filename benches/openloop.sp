@@ -34,7 +34,7 @@ meas ac ugf when gain_mag=0
 let gbw_mhz = ugf/1e6
 print gain_db gbw_mhz
 
-* 15% and 85% output
+* 15%, 25%, 75% and 85% output
 let level = 0.15*$supply
 alter vtarget dc = $&level
 op
@@ -43,6 +43,22 @@ let gain = v(out)/v(inm)
 let gain_mag = db(gain)
 meas ac gain_low_db find gain_mag at=10
 print gain_low_db
+let level = 0.25*$supply
+alter vtarget dc = $&level
+op
+ac dec 20 1 100
+let gain = v(out)/v(inm)
+let gain_mag = db(gain)
+meas ac gain_25_db find gain_mag at=10
+print gain_25_db
+let level = 0.75*$supply
+alter vtarget dc = $&level
+op
+ac dec 20 1 100
+let gain = v(out)/v(inm)
+let gain_mag = db(gain)
+meas ac gain_75_db find gain_mag at=10
+print gain_75_db
 let level = 0.85*$supply
 alter vtarget dc = $&level
 op
