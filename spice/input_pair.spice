@@ -8,4 +8,10 @@ XMP1 a x vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.
 * I1' (agnd to z), equal to I1
 XMN1R z agnd vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to I1
 XMP1R z agnd vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ equal to I1
+
+* end dummies of the interleaved strips, off, on the a diffusion at each end
+XMND1 a vss vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one NMOS finger
+XMND2 a vss vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one NMOS finger
+XMPD1 a vdd vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one PMOS finger
+XMPD2 a vdd vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one PMOS finger
 .ends input_pair

@@ -12,10 +12,4 @@ Xout z out agnd rst rst_b vdd vss output_stage
 Xtrim z a agnd sign mag4 mag3 mag2 mag1 mag0 round trim_hi trim_lo trim_g4 trim_g3 trim_g2 trim_g1 trim_g0 trim_gr
 + trim_ga4 trim_ga3 trim_ga2 trim_ga1 trim_ga0 vddt vss trim_dac
 
-* wire budget of the redrawn core, until its extraction replaces it
-XCWA a vss cparasitic c=30f
-XCWZ z vss cparasitic c=30f
-XCWB b vss cparasitic c=10f
-XCWN3 xdiode.n3 vss cparasitic c=5f
-XCWBO bo vss cparasitic c=5f
 .ends ota_core

@@ -28,8 +28,4 @@ XMP6S out rst_b pk vdd sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.
 XR6A pk pr vss rhigh w=0.5u l=16.9u $ a trim string unit, 72 to 153 kohm for both over the corners
 XR6B pr agnd vss rhigh w=0.5u l=16.9u $ a trim string unit
 
-* wire budget of the internal nodes
-XCWZA za vss cparasitic c=2f
-XCWGA ga vss cparasitic c=3f
-XCWSP sp vss cparasitic c=2f
 .ends output_stage

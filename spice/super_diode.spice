@@ -6,6 +6,12 @@ XMP2 a b vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.
 XMN2R z b vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to I2
 XMP2R z b vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ equal to I2
 
+* end dummies of the interleaved strips, off, on the a diffusion at each end
+XMN2D1 a vss vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one NMOS finger
+XMN2D2 a vss vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one NMOS finger
+XMP2D1 a vdd vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one PMOS finger
+XMP2D2 a vdd vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one PMOS finger
+
 * aux amplifier I3, I4 (diode), I4', I3' from node a to bo
 * Every aux device is made of fingers of one NMOS (0.15/2) and one PMOS (1/0.2), and the four
 * inverters must match. I3 and I4 have two fingers, I4' and I3' one, so bo still balances at
@@ -24,10 +30,11 @@ XMP3R bo agnd vdd vdd sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.6
 
 * I6 and I6', diode loads on a and z
 * I6' sets the first-stage gain near 7, which lifts the pole at z above 5 times the hold
-* crossover. I6 carries about twice its current, because the dummy trim units load a, and the
-* pole at a must stay above the super-diode loop's unity-gain frequency.
-XMN6 a a vss vss sg13_lv_nmos w=0.3u l=1.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ twice I6 prime, about a quarter of I1's NMOS current
-XMP6 a a vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ short channel, a third of the gate area of twice I6 prime on a
+* crossover. I6 carries about 2.5 times its current, because the trim units and the wiring of the
+* drawn core load a (44 fF), and the pole at a must stay above the super-diode loop's unity-gain
+* frequency. At twice I6' the drawn core left 48 deg on the worst of 16 draws.
+XMN6 a a vss vss sg13_lv_nmos w=0.38u l=1.5u as=0.129p ad=0.129p ps=1.44u pd=1.44u $ 2.5 times I6 prime, about a third of I1's NMOS current
+XMP6 a a vdd vdd sg13_lv_pmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ short channel, little gate area on a
 XMN6R z z loadn vss sg13_lv_nmos w=0.15u l=1.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ about 1/7 of I1's NMOS current, first-stage gain near 7
 XMP6R z z loadp vdd sg13_lv_pmos w=1.6u l=1u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ equal to the I6' NMOS in W/L ratio
 

@@ -54,38 +54,38 @@ Xz up up_b down down_b on on_b hi lo agnd gate vdd vss trim_select
 * reference string of 32 matched rhigh units, centred on agnd, taps one unit either side
 * The off level is agnd itself, so an AGND error moves both on levels with it and cannot split
 * the two signs' steps.
-XRT0 vdd top1 vss rhigh w=0.5u l=33.8u $ long units, 0.23 uA in the string at typical
-XRT1 top1 top2 vss rhigh w=0.5u l=33.8u
-XRT2 top2 top3 vss rhigh w=0.5u l=33.8u
-XRT3 top3 top4 vss rhigh w=0.5u l=33.8u
-XRT4 top4 top5 vss rhigh w=0.5u l=33.8u
-XRT5 top5 top6 vss rhigh w=0.5u l=33.8u
-XRT6 top6 top7 vss rhigh w=0.5u l=33.8u
-XRT7 top7 top8 vss rhigh w=0.5u l=33.8u
-XRT8 top8 top9 vss rhigh w=0.5u l=33.8u
-XRT9 top9 top10 vss rhigh w=0.5u l=33.8u
-XRT10 top10 top11 vss rhigh w=0.5u l=33.8u
-XRT11 top11 top12 vss rhigh w=0.5u l=33.8u
-XRT12 top12 top13 vss rhigh w=0.5u l=33.8u
-XRT13 top13 top14 vss rhigh w=0.5u l=33.8u
-XRT14 top14 hi vss rhigh w=0.5u l=33.8u
-XRHI hi agnd vss rhigh w=0.5u l=33.8u $ one unit, vdd/32; about 100 kohm seen from the tap
-XRLO agnd lo vss rhigh w=0.5u l=33.8u $ one unit, vdd/32
-XRB0 lo bottom1 vss rhigh w=0.5u l=33.8u
-XRB1 bottom1 bottom2 vss rhigh w=0.5u l=33.8u
-XRB2 bottom2 bottom3 vss rhigh w=0.5u l=33.8u
-XRB3 bottom3 bottom4 vss rhigh w=0.5u l=33.8u
-XRB4 bottom4 bottom5 vss rhigh w=0.5u l=33.8u
-XRB5 bottom5 bottom6 vss rhigh w=0.5u l=33.8u
-XRB6 bottom6 bottom7 vss rhigh w=0.5u l=33.8u
-XRB7 bottom7 bottom8 vss rhigh w=0.5u l=33.8u
-XRB8 bottom8 bottom9 vss rhigh w=0.5u l=33.8u
-XRB9 bottom9 bottom10 vss rhigh w=0.5u l=33.8u
-XRB10 bottom10 bottom11 vss rhigh w=0.5u l=33.8u
-XRB11 bottom11 bottom12 vss rhigh w=0.5u l=33.8u
-XRB12 bottom12 bottom13 vss rhigh w=0.5u l=33.8u
-XRB13 bottom13 bottom14 vss rhigh w=0.5u l=33.8u
-XRB14 bottom14 vss vss rhigh w=0.5u l=33.8u
+XRT0 vdd top1 vss rhigh w=0.5u l=16.9u $ 0.5 uA in the string at typical
+XRT1 top1 top2 vss rhigh w=0.5u l=16.9u
+XRT2 top2 top3 vss rhigh w=0.5u l=16.9u
+XRT3 top3 top4 vss rhigh w=0.5u l=16.9u
+XRT4 top4 top5 vss rhigh w=0.5u l=16.9u
+XRT5 top5 top6 vss rhigh w=0.5u l=16.9u
+XRT6 top6 top7 vss rhigh w=0.5u l=16.9u
+XRT7 top7 top8 vss rhigh w=0.5u l=16.9u
+XRT8 top8 top9 vss rhigh w=0.5u l=16.9u
+XRT9 top9 top10 vss rhigh w=0.5u l=16.9u
+XRT10 top10 top11 vss rhigh w=0.5u l=16.9u
+XRT11 top11 top12 vss rhigh w=0.5u l=16.9u
+XRT12 top12 top13 vss rhigh w=0.5u l=16.9u
+XRT13 top13 top14 vss rhigh w=0.5u l=16.9u
+XRT14 top14 hi vss rhigh w=0.5u l=16.9u
+XRHI hi agnd vss rhigh w=0.5u l=16.9u $ one unit, vdd/32; about 50 kohm seen from the tap
+XRLO agnd lo vss rhigh w=0.5u l=16.9u $ one unit, vdd/32
+XRB0 lo bottom1 vss rhigh w=0.5u l=16.9u
+XRB1 bottom1 bottom2 vss rhigh w=0.5u l=16.9u
+XRB2 bottom2 bottom3 vss rhigh w=0.5u l=16.9u
+XRB3 bottom3 bottom4 vss rhigh w=0.5u l=16.9u
+XRB4 bottom4 bottom5 vss rhigh w=0.5u l=16.9u
+XRB5 bottom5 bottom6 vss rhigh w=0.5u l=16.9u
+XRB6 bottom6 bottom7 vss rhigh w=0.5u l=16.9u
+XRB7 bottom7 bottom8 vss rhigh w=0.5u l=16.9u
+XRB8 bottom8 bottom9 vss rhigh w=0.5u l=16.9u
+XRB9 bottom9 bottom10 vss rhigh w=0.5u l=16.9u
+XRB10 bottom10 bottom11 vss rhigh w=0.5u l=16.9u
+XRB11 bottom11 bottom12 vss rhigh w=0.5u l=16.9u
+XRB12 bottom12 bottom13 vss rhigh w=0.5u l=16.9u
+XRB13 bottom13 bottom14 vss rhigh w=0.5u l=16.9u
+XRB14 bottom14 vss vss rhigh w=0.5u l=16.9u
 
 * bit selectors
 * A bit's gates on z and on a step vdd/32 from agnd in opposite directions. The even part of the
