@@ -97,7 +97,7 @@ datasheet:
 	$(PYTHON) -m kettle_trim.datasheet --run "$(RUN)"
 
 # pending list first, so that the last line is the verdict of the last configuration
-test: setup all pytest rules
+test: setup all pytest rules kit-lvs
 	@test -n "$(CONFIGS)" || { echo "test: no configuration in signoff/" >&2; exit 1; }
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -29,11 +29,17 @@ def value(text, scope):
 
 
 def cards(path):
+    lines = []
     for line in path.read_text().splitlines():
         line = line.split(" $ ")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    for line in lines:
         if line.lower().startswith(".include"):
             yield from cards(path.parent / line.split()[1])
-        elif line and not line.startswith("*"):
+        else:
             yield line.split()
 
 
