@@ -44,9 +44,8 @@ xbmag0 mag0 mag0_a vdd 0 sg13g2_buf_1
 Xdut vdd 0 vin vout agnd phi1 phi2 sign mag4 mag3 mag2 mag1 mag0 round cal cal_int decision vddt kettle_trim
 Xcload vout 0 cap_cmim w=36.46u l=36.46u
 
-* KLU and a 50 ns step ceiling shorten the run, with every figure unchanged to four digits
-* at the three corners (the long steps fall in the settled part of each phase).
-.options klu
+* A 50 ns step ceiling shortens the run (the long steps fall in the settled part of each phase).
+* KLU is not used: with the redrawn core it ran over 13 minutes at typical against 5 without it.
 .tran 50n 230u
 
 .control
