@@ -29,7 +29,7 @@ Xclock phi1 phi2 cal cal_int s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b cmp_clk vdd 0 ph
 Xsample vin agnd p x vout s1 s1b s2 s2b s3 s3b s4 s4b vdd 0 sampler
 Xota x agnd agnd ota b bo zload s5 s5b 0 0 0 0 0 0 0 vdd vdd 0 ota_core
 Xcmp vout agnd cmp_clk decision vdd 0 strongarm
-cload vout 0 1p
+Xcload vout 0 cap_cmim w=25.77u l=25.77u
 
 * X takes its DC point through 10 Gohm from a slow bench servo that holds vout at AGND
 eservo servo_raw 0 vout agnd 1000

@@ -33,7 +33,10 @@ Xclock phi1 phi2 cal cal_int s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b cmp_clk vdd 0 ph
 Xsample vin agnd p x vout s1 s1b s2 s2b s3 s3b s4 s4b vdd 0 sampler
 Xota x agnd agnd ota b b zload s5 s5b sign mag mag mag mag mag 0 vdd vdd 0 ota_core
 Xcmp vout agnd cmp_clk decision vdd 0 strongarm
-cload vout 0 {cload}
+* side of a square cap_cmim of cload, from its area and edge capacitance
+.param load_farad={cload}
+.param load_side={(sqrt(2.56e-20 + 6e-3*load_farad) - 1.6e-10)/3e-3}
+Xcload vout 0 cap_cmim w={load_side} l={load_side}
 
 * X takes its DC point through 10 Gohm from a slow bench servo that holds vout at AGND
 * Off-switch leakage into X reaches tens of pA at fast_hot, so a plain resistor from vout

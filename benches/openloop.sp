@@ -9,7 +9,7 @@ XCAGND agnd 0 cap_cmim w=115.3u l=115.3u $ 20 pF of on-chip AGND decoupling
 
 * trim off, reset switches open
 xdut inm agnd agnd out b b vdd 0 vdd 0 0 0 0 0 0 0 vdd vdd 0 ota_core
-cload out 0 2p
+Xcload out 0 cap_cmim w=36.46u l=36.46u
 
 * servo holds out at the target level through inm at DC, and opens above 1 mHz
 * Both inputs stay at AGND, as in the stage, while the output is moved across its range.

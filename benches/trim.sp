@@ -17,7 +17,7 @@ vmag0 mag0 0 0
 vround round 0 0
 vtrim vdd vddt 0 $ the trim DAC supply, apart so that its current can be read
 xdut inm agnd agnd out b b vdd 0 vdd sign mag4 mag3 mag2 mag1 mag0 round vdd vddt 0 ota_core
-cload out 0 2p
+Xcload out 0 cap_cmim w=36.46u l=36.46u
 
 * servo holds out at AGND through inm
 * The input that it needs is the OTA's offset at X for the code applied.

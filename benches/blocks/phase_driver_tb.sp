@@ -29,11 +29,11 @@ Ragnd agnd_src agnd 1k
 Vin vin_src 0 {vdd/2}
 Rin vin_src vin 1k
 Rout agnd out 1k
-Cx x 0 60f
+Xcx x 0 cap_cmim w=6.3u l=6.3u $ 60 fF, the OTA input
 Xsampler vin agnd p x out s1 s1b s2 s2b s3 s3b s4 s4b vdd 0 sampler
-* Stand-in for the gates of S5 inside the OTA
-Cs5 s5 0 5f
-Cs5b s5b 0 5f
+* gates of the park switches inside the OTA, as estimated wire and gate loads
+Xcs5 s5 0 cparasitic c=5f
+Xcs5b s5b 0 cparasitic c=5f
 Xcmp agnd agnd cmp_clk decision vdd 0 strongarm
 
 .control
