@@ -11,6 +11,13 @@ Rows C1 to C9 came from the review of the first transistor-level stage, which re
 netlists, benches and records and ran the cal bench on two of the sign-off's mismatch draws.
 Each fix was then simulated in the run named in the last column.
 
+Rows D1 to D7 came from a review of the signed-off stage, which ran diode_loop on 16 fixed-seed
+draws, the cal bench on the nominal and the worst fast_hot draw and linearity at the skewed
+crossings, compared the records with a clean-clone CI run and swept the drawn core's common-mode
+rejection. Rows P1 to P7 came from a review, by calculation, of the robust core, the drawn stage and
+the programmable-gain variant before they were built. The variant's rows P4 and P5 are for the
+variant's own work and are not built here.
+
 Rows 11 and 12 came from later work, a second reading of the design while the first circuit
 was built, and both were worked through by calculation. Row 11 uses the inverter tables
 (``make tables``, Sizing from the tables), and its fix is measured by the trim-step run
@@ -182,3 +189,107 @@ was built, and both were worked through by calculation. Row 11 uses the inverter
        that .ci/run and both README commands install; the pending list is printed before the
        verdict.
      - reading the files; a clean-clone CI run
+   * - D1
+     - slow_cold, 16 fixed-seed draws: the super-diode loop's margin spread from 41.7 to 62.5 deg
+       on the drawn core, and its crossover was 3.5, 5.5 and 2.7 times the hold crossover.
+     - blocking
+     - Aux devices from one unit finger wider than minimum (NMOS 0.15/2 um, PMOS 1/0.2 um), whose
+       current follows the hold crossover across the corners, units on a gathered in one row beside
+       the core (44 fF on a), and I6 at 2.5 times the current of I6' (Super-diode loop margin over
+       mismatch).
+     - row diode_loop_margin_mismatch (8 draws at each corner); diode_loop's fc_ratio; 16 draws at
+       slow_cold and at fs, -20 C outside CI
+   * - D2
+     - fast_hot, every draw: S2's charge on opening landed on x outside the trim and left the held
+       offset about 0.6 mV negative.
+     - serious
+     - The integrate cycle parks the output through phi1, opens S2 on phi1e exactly as in track
+       while S4 holds p at AGND, releases the park on phi2 and strobes after phi2 falls, so the
+       search trims the pedestal with the offset in 15 cycles (S2 pedestal inside the trim).
+     - cal (offset_signed_mv, x_threshold_mv); make mismatch (mean and spread of the signed offset)
+   * - D3
+     - The held-gain row was never measured at the crossings, and linearity at sf, 85 C, 0.85 V
+       stopped with timestep too small.
+     - serious
+     - Every bench runs at every crossing, sf at 85 C and 0.85 V among them, on the redrawn core. No
+       step ceiling was added; the run record says whether the case converges.
+     - make crossings (doc/crossings.md)
+   * - D4
+     - The model's nominal trimmed offset at fast_hot and its 99% figure disagreed with the
+       transistor draws, and seven mutations of the model passed its tests.
+     - serious
+     - Here the model's search trims the pedestal as the circuit now does, and its integration lasts
+       phi2. The rest of the model's repair belongs to the programmable-gain work.
+     - pytest (the pedestal and integration-time cases); model bench
+   * - D5
+     - Records: start-up read on a 10 us grid, the kit's LVS deck outside CI, figures that disagreed
+       with CI, ideal load capacitors in four benches and an ideal transconductor in the sampler
+       bench.
+     - minor
+     - Start-up is read on a 0.5 us grid against the last cycle; `make test` runs the kit's LVS deck;
+       the benches load with cap_cmim; the sampler bench simulates ota_core; the records are rerun.
+     - startup (row startup); make kit-lvs in CI; reading the files
+   * - D6
+     - The trim DAC took 33% of the core current at typical and 50% at fast_hot, and the device rows
+       covered 31% of a 7,405 um2 core with no end dummies on the input and mirror strips.
+     - serious
+     - A two-bank DAC at 1/64 of I1 (see P2) on its own supply pin vddt; the core folded into an
+       NMOS and a PMOS row, trim units as inverter columns, an off dummy at each strip end.
+     - cal and trim (dac_share_pct); ota_core.area_um2 in signoff/ota_core.toml
+   * - D7
+     - fast_hot: the converter's CMRR fell from 27.6 dB at AGND to 3.5 dB at AGND - 100 mV, because
+       the aux output PMOS left saturation.
+     - serious
+     - The aux output pair now has about 107 mV of saturation margin at fast_hot, against 64 mV.
+       The trip point is not centred.
+     - make cmrr (CMRR at AGND and 50 mV either side at every corner)
+   * - P1
+     - With I6 and I6' both switched out in the variant's mode, the super-diode loop's margin would
+       fall to about 15 deg.
+     - blocking
+     - Only I6' has a switch, in its sources, from the core's zload pin; I6 stays. With I6' out the
+       super-diode loop keeps 65.0 deg at typical (61.4 to 67.2 over 8 draws).
+     - diode_loop with zload low at typical, recorded in Sizing from the tables
+   * - P2
+     - A trim DAC at 10% of the core current needs a gate step that leaves the units' small-signal
+       region at slow_cold, which grows the step to about 4.7 mV and splits the signs.
+     - serious
+     - The gate step stays vdd/32 and each bit gets a twin bank on a stepped the other way, so the
+       units can be 1/64 of I1 and sinks and sources stay equal (Trim steps split by sign on lighter
+       units).
+     - trim (steps, range) and cal (dac_share_pct) at every corner
+   * - P3
+     - Opening S2 on phi1e but strobing as phi2 rises, or releasing the park on that edge, would
+       remove only 4% of the pedestal or lose the integration gain.
+     - serious
+     - The park is released on phi2 and the strobe spans the gap after phi2 falls, with 4.8 us of
+       integration.
+     - cal (integration_gain, x_threshold_mv)
+   * - P4
+     - Variant: switching a load between phases moves the stored and held balance points apart by
+       5 to 7 mV.
+     - serious
+     - For the variant: store the offset with the same bias in both phases. Not built here.
+     - the variant's offset rows, when it is built
+   * - P5
+     - Variant: the input-referred kT/C is sqrt(kT (9 Cu + Cp))/(G Cu), not sqrt(kT/(G Cu)).
+     - serious
+     - For the variant's model and datasheet. Not built here.
+     - the variant's noise figures, when it is built
+   * - P6
+     - Each phi1 the park switch dumps the 2 pF load into AGND, 27 mV with 20 pF of decoupling and
+       85 mV with 5 pF.
+     - serious
+     - S6 parks through 72 to 153 kohm of rhigh, so its current bounds AGND's move to about 4 mV
+       through 1 kohm whatever the decoupling (Park current into AGND). The sampler's own charge still
+       moves AGND by about 8 mV at fast_hot, so the pin table keeps 20 pF and 1 kohm.
+     - cal (agnd_excursion_mv)
+   * - P7
+     - Step order: the variant's load switch would change the core after its layout; the loop was
+       to be mended by less spread, not by less gain.
+     - minor
+     - The I6' switch is drawn with the robust core. The aux spread was cut first; I6 was then
+       widened because the drawn node a carries 44 fF, which lowers the loop gain a little while the
+       crossover ratio stays above 4.
+     - diode_loop_margin_mismatch; fc_ratio
+

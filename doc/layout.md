@@ -14,35 +14,37 @@ The cell is a stack of device rows, from the bottom:
 
 | Row | Contents |
 |---|---|
-| 1 | The reference string: 32 rhigh units of 0.5 um by 16.9 um in one row, joined end to end, with a shorted dummy at each end |
-| 2 | The sign and bit selectors: each bit's inverter and switch pair, NMOS beside PMOS, every other bit mirrored so that neighbours share a tie and a well |
-| 3, 4 | The NMOS trim units, upright, 32 to a row with a dummy at each end |
-| 5, 6 | The PMOS trim units, in the same plan |
-| 7 | The aux amplifier, the loads I6 and I6', the mirror pair I2 and I2', the input pair I1 and I1', and the output stage |
+| 1, 3 | NMOS of the trim selectors: the sign inverter, each bit's decoder (NAND gates and inverters) and its strip of switches from the taps to its two gates, bits 4 to 2 in row 1 and bits 1, 0 and the rounding bit in row 3 |
+| 2, 4 | The PMOS of the same selectors, on the trim supply vddt |
+| 5 | The trim units on z, 32 inverter columns with a dummy column at each end |
+| 6 | Their twin units on a, in the same plan |
+| 7 | NMOS of the core: the aux amplifier and I6 on the a side of the I2 and I1 strips, I6' and its switch on the z side |
+| 8 | PMOS of the core in the same order, then the PMOS and mirrors of the output stage |
+| 9 | The reference string (32 rhigh units of 0.5 by 16.9 um with a shorted dummy at each end), the park resistor (two such units) and the NMOS of the output stage |
 
-The binary banks (16, 8, 4, 2 and 1 units and the half unit on z) and the dummy bank on a (31 units
-and a half unit) share one plan for the NMOS and PMOS units. The second row of each kind is the
-point reflection of the first, so every bank of two or more units has its centroid at the centre of
-the array. The single units (the LSB, the two half units and the 31st dummy unit) sit at the
-centre. The shorted dummies at the row ends have their gates on the rail.
+Each trim unit is drawn as an inverter column, the long NMOS (0.15/9.6 um) below and the PMOS
+(0.25/1 um) above, with one poly joining the gates and the drains meeting on a Metal1 bar that
+rises to the channel above. Each row of units is mirror-symmetric, so every bank of two or more
+units has its centroid at the row's centre, and the LSB and the rounding unit, or their twins,
+take the middle. The banks on z fill the lower row and their twins on a the row beside the core,
+which keeps node a short. The dummy columns have their NMOS alone, every terminal on vss.
 
 The input pair is interleaved in common centroid, I1 and I1' as two 0.5 um NMOS fingers each (ABBA)
-and four 4 um PMOS fingers each (ABBAABBA). I2 and I2' are interleaved in the same way. The aux
-inverters are placed in pairs, I3 beside I3' and I4 beside I4' (the primed devices 1.3 times longer), all in the same
-orientation, and the four NMOS sit beside the four PMOS so that n3 and bo stay short.
+and four 4 um PMOS fingers each (ABBAABBA), and I2 and I2' in the same way. Every one of these
+strips ends in an off dummy finger at each end, on the a diffusion. The aux inverters are one
+strip of I3 and I4 fingers, interdigitated, and one strip of I4' and I3', all from the same unit
+finger.
 
-Substrate ties run in every NMOS run and well ties in every PMOS run. The farthest N+ lies 8.5 um
-from a substrate tie, against 20 um in LU.b, and the farthest P+ 7.2 um from a well tie.
+The trim DAC's PMOS, its reference string and its well ties are on vddt, a supply of their own,
+in wells apart from the core's. Substrate ties run in every NMOS run and well ties in every PMOS
+run.
 
 Every wire leaves its row on Metal1 for a Metal2 track in the channel above or below, and a net
-that reaches more than one channel has one Metal3 spine. The nets of the super-diode loop (a, z, n3
-and bo) take the outermost tracks with an empty track inside each, because their wire load sets
-the loop's poles. Every port is labelled on its track or spine in the top cell.
-
-## Size
-
-The cell measures 86.10 um by 86.01 um, which signoff reports as ota_core.area_um2 = 7405.5 um2 (clean-clone
-CI run of `signoff run signoff/ota_core.toml` on commit 5862e30).
+that reaches more than one channel has one Metal3 spine. The unit gates are the exception: their
+tracks run over the long NMOS channels of their own row. The nets of the super-diode loop (a, z,
+n3 and bo) take the outermost tracks, z and a with an empty track inside each, and z takes a single
+track in a channel that it reaches from both sides. Every port is labelled on its track or spine
+in the top cell.
 
 ## Rebuilding and checking
 
@@ -51,10 +53,10 @@ CI run of `signoff run signoff/ota_core.toml` on commit 5862e30).
 | `python3 layout/ota_core.py` | writes build/gds/ota_core.gds and the picture above, and prints the size and the tie distances |
 | `signoff extract signoff/ota_core.toml ota_core` | matches the layout with Magic and netgen in seconds, and writes build/extracted/ota_core.spice |
 | `signoff run signoff/ota_core.toml` | runs the kit's DRC deck, the LVS, the extraction and the open-loop gain at the three corners |
-| `layout/kit_lvs.sh` | runs the kit's own KLayout LVS deck, and exits 1 on a mismatch |
+| `make kit-lvs` | runs the kit's own KLayout LVS deck through layout/kit_lvs.sh, and exits 1 on a mismatch; `make test` runs it too |
 
 The extraction keeps the schematic's net names with the instance path joined by an underscore, for
-example xtrim_g4, xdiode_n3 and xtrim_xb4_on_b. The inner nodes of the string are merged by the
+example xdiode_n3, xout_ga and xtrim_xb4_on_b, while the taps and unit gates carry the core's own names (trim_hi, trim_g4). The inner nodes of the string are merged by the
 series reduction and keep Magic's names, and each rhigh body appears as a floating node that
 signoff ties to ground through 1e15 ohm.
 

@@ -47,64 +47,74 @@ The slow_cold GBW is not limited by the absolute current but by the frequency pl
 pole is dominant, and the pole at z must stay above 5 times the hold crossover at 1 pF. For a
 first stage of gain A1 this gives f_z >= 8 GBW(2 pF), where f_z is the conductance of z over its
 capacitance. With plain inverters at L = 1 um the ratio gds / Cdd alone gives f_z near 3 MHz at
-slow_cold, which would cap GBW at 0.4 MHz whatever the current. Two changes lift it:
+slow_cold, which would cap GBW at 0.4 MHz whatever the current. Two choices lift it:
 
-- Diode-connected inverters I6 and I6' load a and z. They set A1 near 7 and raise the node
-  conductance without much capacitance. The overall gain comes from I5 instead.
-- I5 uses a long NMOS (0.15/2.5 um) and a short PMOS (1/1 um), which keeps its gate area and the
-  Miller capacitance on z small.
+- Diode-connected inverters I6 and I6' load a and z. I6' sets A1 near 7 and raises the node
+  conductance without much capacitance. The overall gain comes from the output stage instead.
+- The output stage keeps its gate area on z small (1.27 um2, a 0.15/3.1 um NMOS and a 0.8/1 um
+  PMOS), so the Miller capacitance on z stays small.
 
-The super-diode loop is compensated at node b, whose capacitance is the gates of I2 and I2'. The
-aux inverters run at about a fifth of I1's current with minimum widths and short channels, so the loop crosses over between the
-hold crossover and the pole at a, and the pole at n3 stays well above it.
+## Super-diode loop
+
+The super-diode loop is compensated at node b, whose capacitance is the gates of I2 and I2'. Its
+crossover must be at least 4 times the hold crossover, with its own margin of 50 degrees on every
+mismatch draw. Every aux device is built from one unit finger, an NMOS of 0.15/2 um and a PMOS of
+1/0.2 um, with two fingers for I3 and I4 and one for I4' and I3', so bo balances at a = AGND and the
+four inverters match. The long NMOS carries the aux current at the cold corners and the short PMOS
+at the hot ones, which makes the loop's crossover follow the hold crossover across the corners.
+
+I6 carries about 2.5 times the current of I6' (NMOS 0.38/1.5 um, PMOS 2.5/0.5 um), because the
+pole at a must stay above the loop's crossover with the 44 fF of wiring that the drawn core puts on
+a. Its conductance lowers the loop gain too, which the crossover ratio can afford now that the
+output stage lowered the hold crossover. The record of the margin over mismatch is in the failure
+note Super-diode loop margin over mismatch.
+
+I6' has a switch in each of its sources (NMOS 4/0.3 um and PMOS 8/0.3 um in four fingers each),
+driven from the core's zload pin. The switches sit at the rails, so they add nothing on z, and
+their resistance stays under 1.3% of 1/gm of I6' at every corner. The stage ties zload high. With
+zload low (`signoff sim signoff/kettle_trim.toml diode_loop hold_loop --corner typical --at
+zload_on=0`, extracted core), the super-diode loop alone keeps 65.0 degrees (61.4 to 67.2 over 8
+draws), while the hold loop falls to -1.5, 15.1 and 39.7 degrees at 1, 2 and 5 pF, with its
+crossover at 10.1 MHz at 1 pF. That mode is meant for a loop with a feedback factor near 0.1, not
+for this stage's 0.83, so these are figures for the programmable-gain variant only.
 
 ## Trim unit
 
-The unit of the trim DAC is a replica of I1' at 1/26 of its size whose gate steps by vdd/32 from
-AGND. It sinks or sources its own gm times that step, so the input-referred step is set by the
-size ratio and the step, and follows gm rather than the quiescent current. The tables show why
-this matters: I/gm at L = 1 um is 2.7 times larger at fast_hot than at slow_cold, so a unit
-current proportional to the replica's current would have grown the step by about that much. The
-measured law is in Trim law.
+Each trim bit has a bank on z and an equal twin bank on a. Their units are replicas of I1' at 1/64
+of its size (NMOS 0.15/9.6 um, PMOS 0.25/1 um), and a bit's gates step vdd/32 from AGND in opposite
+directions, so each unit sinks or sources its own gm times the step, and current into a reaches z
+through the I2 and I2' mirror. The even part of the unit's current law then cancels between the
+banks, and sinks and sources stay equal at the skewed corners. A single bank stepped by 2 vdd/32
+split them by 30% (failure note Trim steps split by sign on lighter units). The input-referred step
+follows gm rather than the quiescent current, which matters because I/gm at L = 1 um is 2.7 times
+larger at fast_hot than at slow_cold. At code 0 the twin bank carries the idle current of the bank
+on z, which otherwise shifts the offset by up to 50 mV at skewed corners. The rounding unit steps
+on z alone, half a step.
 
-The unit gates are driven from a string of 32 equal rhigh units whose centre is AGND itself, so
-the on levels sit a step above and below the same AGND that sets the off level. Every switch in
-the gate path is long-channel, because a minimum switch near mid-rail is subthreshold at
-slow_cold (Trim unit gates that had not settled at the strobe).
+The gates are driven from a string of 32 equal rhigh units whose centre is AGND itself, so the on
+levels sit a step above and below the same AGND that sets the off level. Every gate has its own
+long-channel switch from each tap (NMOS 1/1 um, PMOS 1/0.3 um), so no shared node couples the bits,
+and its worst time constant is 0.08 us at slow_cold for a -3 sigma switch. The string carries 0.5 uA
+at typical. The DAC with its string and selectors runs on its own supply pin vddt, so the benches
+read its share of the core current. A string of twice the resistance would lower that share by
+about 0.7 points at typical, and was not taken because it doubles the string's area.
 
-## Gain at the ends of the swing
+## Output stage
 
-The DC gain falls toward the ends of the output range at every corner. The openloop bench holds
-both inputs at AGND and moves the output with a DC servo, and prints the gain at 15%, 50% and 85%
-of the supply. A scratch split of the same bench into the first stage (z over inm) and the output
-inverter (vout over z) shows where the gain goes (openloop and its split, schematic core):
+The open-loop gain used to fall toward the ends of the output range at fast_hot, because I5's
+long NMOS, with its gate at AGND and the lowest threshold of the lv devices, sat in strong
+inversion and left saturation early. The output NMOS is now a mirrored device: the NMOS on z feeds a
+PMOS mirror and an NMOS mirror (XMP7 with XMP7M, 1/1 um, and XMN7 with XMN5O, 0.5/2.5 um), and the
+mirrored NMOS, whose gate sits near 0.3 V at every corner, drives the output. The PMOS on z still
+drives the output directly. Only the two output devices see the output swing. The failure note
+Output stage gain toward the rails holds the attempts that did not reach this.
 
-| Output level | 15% | 30% | 50% | 70% | 85% |
-|---|---|---|---|---|---|
-| First stage, typical (dB) | 15.5 | 15.3 | 15.3 | 15.2 | 15.1 |
-| Output inverter, typical (dB) | 15.7 | 37.2 | 39.2 | 37.7 | 27.0 |
-| First stage, fast_hot (dB) | 15.6 | 15.2 | 15.1 | 15.0 | 14.9 |
-| Output inverter, fast_hot (dB) | 9.1 | 21.4 | 35.7 | 33.0 | 13.9 |
-
-The first stage and the super-diode converter keep their gain across the range. The loss is in
-I5, whose overdrive is set by vdd/2 against its thresholds, so near a rail one of its devices
-leaves saturation, most at fast_hot where the thresholds are lowest. Node a rests 11 mV above
-AGND at fast_hot (startup bench, a_offset_mv, extracted core), which the calibration removes
-with the rest of the offset.
-
-Decision: the trip point is not centred by a regulated well bias. Centring the trip point would
-move node a and b back toward AGND, but it would not change the overdrive of I5 near a rail,
-which sets the loss. The swing-end gain is kept as sized, because every row it feeds holds at
-fast_hot on the extracted core: held-gain slope 0.9894 against 0.985, THD -46.8 dBc against
--40 dBc and the largest held error 4.8 mV against 7.5 mV. The stretch THD of -50 dBc stays
-missed at fast_hot.
-
-## Output park switch
-
-S6 (4 um, NMOS at L = 1 um and PMOS at L = 0.3 um) ties vout to AGND while S5 is closed. It parks
-the 2 pF load within phi1 at every corner, which I5 alone cannot do at slow_cold, so x stays
-inside the rails at the start of every hold and the closed loop of a calibration reset cycle
-moves only by the offset.
+In track both output devices are off (the mirror gate pulled low, the PMOS source opened), and S6
+parks the load at AGND through two rhigh units in series, 72 to 153 kohm over the corners. The
+resistor sets the park current, at most about 3.6 uA, so AGND moves by at most about 4 mV through
+its 1 kohm source whatever its decoupling, and the load settles within 1 mV of AGND in under 3 us at
+slow_cold. x therefore stays inside the rails at the start of every hold, and a calibration reset
+cycle moves only by the offset.
 
 ## Comparator
 
