@@ -189,7 +189,7 @@ def main(argv=None):
         power=per_corner("cal", "power_uw"),
         untrimmed=per_corner("trim", "trim_offset_mv"),
         untrimmed_sigma=per_corner("model", "untrimmed_sigma_mv"),
-        trimmed=per_corner("cal", "offset_mv"),
+        trimmed=per_corner("cal", "offset_signed_mv"),
         trimmed_model=per_corner("model", "offset_nominal_mv"),
         p99=per_corner("model", "offset_p99_mv"),
         step=per_corner("trim", "trim_step_mv"),
@@ -204,6 +204,9 @@ def main(argv=None):
         held_gain=per_corner("linearity", "slope", 5),
         gain_low=per_corner("openloop", "gain_low_db"),
         gain_high=per_corner("openloop", "gain_high_db"),
+        gain_25=per_corner("openloop", "gain_25_db"),
+        gain_75=per_corner("openloop", "gain_75_db"),
+        cal_signed=" | ".join(signed_spread(spec / "cal", corner) for corner in CORNERS),
         slew=per_corner("model", "slew_v_per_us"),
         cs=per_corner("model", "cs_pf", 4),
         cp=per_corner("model", "cp_ff"),
@@ -217,6 +220,15 @@ def main(argv=None):
     plot_all(model_folders, cal_offsets, arguments.doc)
     log("wrote datasheet_spectrum.png, datasheet_thd_amplitude.png and datasheet_offset.png")
     return 0
+
+
+def signed_spread(folder, corner):
+    """Return the mean and sigma of the signed trimmed offset over a corner's cal draws, as text."""
+    logs = sorted(folder.glob(f"{corner}_sample_*/run.log"))
+    if len(logs) < 2:
+        raise FileNotFoundError(f"{folder}: fewer than two cal draws at {corner}")
+    values = np.array([read_figures(path)["offset_signed_mv"] for path in logs])
+    return f"{values.mean():+.2f}, {values.std(ddof=1):.2f}"
 
 
 def read_figures_json(path):
@@ -250,9 +262,10 @@ simulations of the same netlists.
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 0.75 to 0.85 V |
+| vddt | supply | the trim DAC's supply, tie to vdd; it is a pin of its own so that the DAC's current can be read |
 | vin | input | signal, rail to rail |
 | vout | output | held sample, into up to 5 pF |
-| agnd | input | mid-supply reference, from a source of about 1 kohm with on-chip decoupling |
+| agnd | input | mid-supply reference, from a source of at most 1 kohm, decoupled with 20 pF of cap_cmim on the chip |
 | phi1, phi2 | input | nonoverlapping 100 kHz phases, track on phi1 and hold on phi2 |
 | cal, cal_int | input | calibration mode and its reset or integrate cycle, from cal_seq |
 | sign, mag4 to mag0, round | input | trim code, from cal_seq |
@@ -264,7 +277,10 @@ drive the stage through kit buffers on the stage supply.
 ## Operation
 
 In track, S1 connects vin to the bottom plate p of Cs and S2 holds the top plate x, the OTA
-input, at AGND, while S5 and S6 park the output stage at AGND. In hold, S3 connects p to vout, so
+input, at AGND, while the output devices are off and S6 parks vout at AGND through about 100 kohm
+of rhigh. The park resistor limits the current that the load's charge draws from AGND, and the
+sampler's own charge into AGND at the start of track sets the 20 pF of decoupling that AGND needs
+(every bench uses exactly that, behind 1 kohm). In hold, S3 connects p to vout, so
 Cs closes the loop around the OTA, which drives vout until x returns to AGND. Take the held sample
 at the end of phi2 (the benches read it 100 ns before phi2 falls).
 
@@ -273,10 +289,13 @@ at the end of phi2 (the benches read it 100 ns before phi2 falls).
 Release cal_seq's rst_n after the supply and AGND have settled (the self-biased core settles
 within 11 us of the supply reaching 90%). In calibration the stage takes AGND in place of vin, and
 cal_seq runs the OTA open loop for one
-sign decision and five magnitude bits, two phi1 cycles each: a reset cycle that returns x and vout
-to AGND and an integrate cycle at whose end the comparator decides. A bit is kept while the
-decision matches the sign. After the last bit the half unit (round) is added and done rises, 15
-cycles after the release. The code stays until the next power-up.
+sign decision and five magnitude bits, two phi1 cycles each: a reset cycle that closes the loop
+once with Cs empty, and an integrate cycle. In the integrate cycle the output is parked through
+phi1 and S2 opens on phi1e exactly as in track, so its charge lands on x as it does before every
+hold. The park is released as phi2 rises, the OTA integrates for 4.8 us, and the comparator decides
+after phi2 falls, so the search trims the OTA's offset and S2's pedestal together. A bit is kept
+while the decision matches the sign. After the last bit the rounding unit (half a step) is added
+and done rises, 15 cycles after the release. The code stays until the next power-up.
 
 ## Specification rows
 
@@ -292,9 +311,10 @@ fast_hot is ff, 0.85 V, 85 C, with fast passives.
 |---|---|---|---|---|
 | Untrimmed OTA offset at x, nominal (mV) | {untrimmed} | trim bench, extracted |
 | Untrimmed offset, sigma over 16 draws (mV) | {untrimmed_sigma} | model bench, extracted |
-| Trimmed held offset, nominal (mV) | {trimmed} | cal bench, extracted core, other blocks schematic |
+| Trimmed held offset, nominal, signed (mV) | {trimmed} | cal bench, extracted core, other blocks schematic |
 | Trimmed held offset, nominal, model (mV) | {trimmed_model} | model |
 | Trimmed held offset, worst of 8 draws (mV) | {cal_draws} | cal bench, extracted core, other blocks schematic |
+| Trimmed held offset, signed mean and sigma over 8 draws (mV) | {cal_signed} | cal bench, extracted core, other blocks schematic |
 | Trimmed held offset met by 99% of 10,000 draws (mV) | {p99} | model |
 | Trim step, mean of both signs at x (mV) | {step} | trim bench, extracted |
 | Trim range, weaker sign at x (mV) | {trim_range} | trim bench, extracted |
@@ -315,6 +335,8 @@ is the nominal one in every draw. The trim law at every code is in trim_step.md.
 | Held gain, 15% to 85% | {held_gain} | linearity bench, extracted core, other blocks schematic |
 | Held gain, 15% to 85% | {held_gain_model} | model |
 | Open-loop gain at 15% output (dB) | {gain_low} | openloop, extracted |
+| Open-loop gain at 25% output (dB) | {gain_25} | openloop, extracted |
+| Open-loop gain at 75% output (dB) | {gain_75} | openloop, extracted |
 | Open-loop gain at 85% output (dB) | {gain_high} | openloop, extracted |
 | Slew rate in hold (V/us) | {slew} | model bench's stage run, extracted core, other blocks schematic |
 | Largest track time constant (ns) | {track} | model bench's track run, extracted core, other blocks schematic |

@@ -120,9 +120,8 @@ def main():
         threshold = max((abs(draw["x_threshold_mv"]) for draw in ran if "x_threshold_mv" in draw), default=math.nan)
         wrong = sum(draw.get("decision_errors", 0) for draw in ran)
         lines.append(f"| {corner} | {settle:.2f} | {threshold:.2f} | {wrong:g} |")
-    lines += ["", "On a mismatch draw the gate figure also holds the reference string's own unit mismatch, a static",
-              "error of the level rather than of its settling, so the settling itself is the nominal draw's figure",
-              "in the cal bench.", "",
+    lines += ["", "The gate figure compares each unit gate with the tap that it is switched to at the strobe, so the",
+              "string's own mismatch does not count as settling error.", "",
               "![Held offset after calibration over the mismatch draws](mismatch.png)", ""]
     DOC.write_text("\n".join(lines))
     print(f"mismatch: wrote {DOC.relative_to(ROOT)}", flush=True)

@@ -71,3 +71,23 @@ def test_log_figures_skip_other_lines(tmp_path):
 def test_limits_read_as_words():
     assert datasheet.limit_text({"min": 0.985, "max": 1.0}) == "at least 0.985, at most 1"
     assert datasheet.limit_text({"max": -50, "unit": "dBc", "stretch": True}) == "at most -50 dBc (stretch)"
+
+
+def test_signed_spread_of_the_cal_draws(tmp_path):
+    print("datasheet: mean and sigma of the signed offset over the cal draws")
+    for sample, value in ((1, 0.5), (2, -0.3), (3, 0.1)):
+        folder = tmp_path / f"fast_hot_sample_{sample}"
+        folder.mkdir()
+        (folder / "run.log").write_text(f"offset_signed_mv = {value}\noffset_mv = {abs(value)}\n")
+    assert datasheet.signed_spread(tmp_path, "fast_hot") == "+0.10, 0.40"
+
+
+def test_signed_spread_needs_two_draws(tmp_path):
+    print("datasheet: one cal draw is not a spread")
+    folder = tmp_path / "typical_sample_1"
+    folder.mkdir()
+    (folder / "run.log").write_text("offset_signed_mv = 0.2\n")
+    with pytest.raises(FileNotFoundError):
+        datasheet.signed_spread(tmp_path, "typical")
+    with pytest.raises(FileNotFoundError):
+        datasheet.signed_spread(tmp_path, "slow_cold")
