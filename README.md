@@ -16,8 +16,8 @@ sg13_lv MOS, and the calibration logic is SystemVerilog.
            │ x                               │
  agnd ─S2──┤      ┌───────── ota_core ───────┘
            └──────┤ inm = x, inp = agnd
-                  │ input_pair ─► super_diode ─► z ─► output_stage (S5 z to vout, S6 vout to agnd)
-                  │                    trim_dac ─► z, dummy units ─► a
+                  │ input_pair ─► super_diode ─► z ─► output_stage (S6 parks vout at agnd in track)
+                  │                    trim_dac ─► z, twin units ─► a (own supply vddt)
  phi1, phi2 ─► phase_driver ─► S1..S6, comparator clock        cal_seq (SystemVerilog): sign, mag[4:0], round, cal, cal_int
 ```
 
@@ -90,8 +90,8 @@ lines say that it is a deliberate test bug.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| aux_amp_at_mirror_size | the aux amplifier pasted from the I2 device lines, in the schematic and the layout | diode_loop_margin |
-| trim_unit_from_half_unit | every trim unit copied from the half unit, which halves every step | trim_range (19.9 to 22.1 mV against 24) |
+| aux_amp_at_mirror_size | the aux amplifier's unit finger taken from the mirror's finger, in the schematic and the layout | diode_loop_margin |
+| twin_bank_at_agnd | the twin trim banks on a drawn as the old passive dummy bank, gates at agnd, which halves every step | trim_range |
 | input_pair_gates_abab | the input pair's gate pattern typed ABAB in place of ABBA, so one finger on each side of the quad takes the wrong gate net | LVS of signoff/ota_core.toml |
 | keep_condition_inverted | the search's keep condition inverted, so a trial bit is dropped while the output has not crossed AGND | logic_bench |
 
@@ -104,7 +104,7 @@ d7834ab), the model's trim unit falls from -1.30 to -0.69 mV with the sign set a
 | Command | What it does |
 |---|---|
 | `make run` | simulates the whole stage at typical (power-up, calibration with the logic in d_cosim, held samples) and leaves build/run/typical/stage.png |
-| `make test` | builds the logic and the tables, runs pytest, prints signoff/pending, then runs `signoff run` on every configuration in signoff/ and stops at the first that fails |
+| `make test` | builds the logic and the tables, runs pytest, the own rule measurement and the kit's LVS deck, prints signoff/pending, then runs `signoff run` on every configuration in signoff/ and stops at the first that fails |
 
 Both commands set up the machine first. They stop with a one-line message when ngspice, iverilog,
 vvp or `signoff` (the sign-off command installed on this machine) is not on PATH, or when
@@ -128,9 +128,9 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make layout` | draws the OTA core into build/gds/ota_core.gds and doc/ota_core_layout.png |
-| `make kit-lvs` | runs the kit's own KLayout LVS deck on the drawn core |
+| `make kit-lvs` | runs the kit's own KLayout LVS deck on the drawn core (also run by `make test`) |
 | `make rules` | measures LU.b and the wide-metal spacing on the drawn core with kettle_trim/rules.py (also run by `make test`) |
-| `make mismatch` | runs the cal bench on 32 fixed-seed draws at each corner, about 90 minutes on 8 cores, and writes doc/mismatch.md |
+| `make mismatch` | runs the cal bench on 32 fixed-seed draws at each corner and writes doc/mismatch.md with the worst magnitude and the mean and spread of the signed offset |
 | `make crossings` | runs the stage's benches at the crossings of the ranges and writes doc/crossings.md |
 | `make tables` | builds the inverter and delay tables in build/tables/ |
 | `make trimstep` | runs the trim law at the three corners |
@@ -138,7 +138,7 @@ Other targets:
 | `make cosim-smoke` | checks the d_cosim wiring of the logic alone |
 | `make flow` | takes the calibration logic through the kit's stock OpenROAD flow into build/flow (doc/logic_flow.md) |
 | `make model` | runs the model bench with 64 transistor draws and the finer sweeps, about 8 minutes on 3 cores, and writes doc/model.md |
-| `make cmrr` | compares the super-diode converter's CMRR with a conventional inverter converter (doc/cmrr.md) |
+| `make cmrr` | compares the super-diode converter's CMRR with a conventional inverter converter at the three corners, at AGND and 50 mV either side (doc/cmrr.md) |
 | `make datasheet` | writes doc/datasheet.md and its plots from the sign-off runs in build/signoff, after `make test` |
 
 ## Layout of the project
@@ -162,8 +162,9 @@ Other targets:
 | vdd, vss | supply | 0.75 to 0.85 V |
 | vin | in | input, rail to rail |
 | vout | out | held output into the ADC's 2 pF |
-| agnd | in | analog ground, vdd/2, through a source impedance |
+| agnd | in | analog ground, vdd/2, from a source of at most 1 kohm with 20 pF of cap_cmim decoupling, as in every bench |
 | phi1, phi2 | in | nonoverlapping 100 kHz phases, 200 ns apart |
 | sign, mag4..mag0, round | in | trim code from cal_seq |
 | cal, cal_int | in | calibration mode and integrate cycle from cal_seq |
 | decision | out | latched comparator decision, high when vout was above agnd |
+| vddt | supply | the trim DAC's supply, tied to vdd; a pin of its own so that the benches read the DAC's current |
