@@ -40,7 +40,7 @@ def deck(corner):
         "vsign sign 0 0",
         *[f"vmag{bit} mag{bit} 0 0" for bit in (4, 3, 2, 1, 0)],
         "vround round 0 0",
-        "xdut out agnd agnd out b b 0 vdd sign mag4 mag3 mag2 mag1 mag0 round vdd 0 ota_core",
+        "xdut out agnd agnd out b b vdd 0 vdd sign mag4 mag3 mag2 mag1 mag0 round vdd vdd 0 ota_core",
         "cload out 0 2p",
         ".control",
     ]
