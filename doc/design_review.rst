@@ -240,8 +240,10 @@ was built, and both were worked through by calculation. Row 11 uses the inverter
      - fast_hot: the converter's CMRR fell from 27.6 dB at AGND to 3.5 dB at AGND - 100 mV, because
        the aux output PMOS left saturation.
      - serious
-     - The aux output pair now has about 107 mV of saturation margin at fast_hot, against 64 mV.
-       The trip point is not centred.
+     - The aux devices of D1 leave the current-carrying output PMOS about 107 mV of saturation
+       margin at fast_hot, against 64 mV. On the schematic the converter's CMRR at fast_hot is now
+       22.6, 23.1 and 21.2 dB at AGND - 50 mV, AGND and AGND + 50 mV, and 10.7 dB at AGND - 100 mV
+       (3.5 dB before). The trip point is not centred, so the margin below AGND stays the thinnest.
      - make cmrr (CMRR at AGND and 50 mV either side at every corner)
    * - P1
      - With I6 and I6' both switched out in the variant's mode, the super-diode loop's margin would

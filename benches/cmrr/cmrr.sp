@@ -32,7 +32,7 @@ vstim stim cm dc 0 ac 0
 .if (converter == 1)
 xdut inm inp agnd out b b vdd 0 vdd 0 0 0 0 0 0 0 vdd vdd 0 ota_core
 .else
-xdut inm inp agnd out b b 0 vdd 0 0 0 0 0 0 0 vdd 0 ota_conventional
+xdut inm inp agnd out b b vdd 0 vdd 0 0 0 0 0 0 0 vdd vdd 0 ota_conventional
 .endif
 Xcload out 0 cap_cmim w=36.46u l=36.46u
 
