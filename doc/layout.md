@@ -46,6 +46,15 @@ n3 and bo) take the outermost tracks, z and a with an empty track inside each, a
 track in a channel that it reaches from both sides. Every port is labelled on its track or spine
 in the top cell.
 
+## Size
+
+The cell measures 58.25 um by 110.13 um, which signoff reports as ota_core.area_um2 = 6415.1 um2
+(`signoff run signoff/ota_core.toml` on the redrawn core, before the clean-clone CI run, which
+repeats it). That is 13% less than the 7405.5 um2 of the first drawn core, against an aim of
+4,000 um2. The aim was set for a DAC with one bank of units and one selector switch a bit. The
+two-bank DAC has 64 long units and six switches and a decoder for each bit, and their wiring
+channels take about half of the height.
+
 ## Rebuilding and checking
 
 | Command | What it does |
@@ -65,24 +74,21 @@ signoff ties to ground through 1e15 ohm.
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck (`signoff run signoff/ota_core.toml`) | no violation |
-| LVS, signoff (Magic and netgen) | match, 116 devices and 17 ports |
-| LVS, the kit's KLayout deck (`make kit-lvs`) | match, no warning |
+| LVS, signoff (Magic and netgen) | match |
+| LVS, the kit's KLayout deck (`make kit-lvs`, also in `make test`) | match |
 | Planted layout fault input_pair_gates_abab (ABAB gate order in the input quad) | caught by the LVS |
-| LU.b and wide-metal spacing, own measurement (`make rules`) | farthest N+ 8.46 um from a substrate tie; no line wide enough to trigger a wide-metal rule |
+| LU.b and wide-metal spacing, own measurement (`make rules`) | farthest N+ 11.04 um from a substrate tie against 20 um; no line wide enough to trigger a wide-metal rule |
 
-The row below comes from the clean-clone run of `signoff run signoff/ota_core.toml` in CI on the
-commit that added the drawn core.
-
-| Row, on the extraction | Limit | typical | slow_cold | fast_hot |
-|---|---|---|---|---|
-| core_dc_gain, open-loop DC gain into 2 pF | at least 40 dB | 54.5 dB | 58.6 dB | 50.8 dB |
+The layout script prints its own estimate of the same tie distance (11.0 um for N+, 8.2 um for P+
+to a well tie). The figures of the drawn core's rows at each corner are in the README, from the
+clean-clone CI run.
 
 The kit's deck runs in deep mode on a flattened copy of the schematic that layout/kit_lvs.sh
 writes to build/kit_lvs/ota_core.cdl, because the deck reads no nested subcircuit parameters.
 Note that run_lvs.py exits 0 on a mismatch too, so the script looks for the deck's match message
 instead.
 
-The extracted wire load is about 61 fF on a, 57 fF on z, 7 fF on n3 and 3 fF on bo. The
-schematic carries no estimated wire load inside the core, because every bench simulates the
-extraction, and the super-diode loop's margin at slow_cold (about 52 degrees against 50) is the
-figure that these loads set.
+The extracted wire load is about 44 fF on a, 50 fF on z, 17 fF on b, 14 fF on n3 and 4 fF on bo
+(`signoff extract`, summed from the extracted netlist). The schematic carries no estimated wire
+load inside the core, because every bench simulates the extraction, and the super-diode loop's
+margin over mismatch is the figure that the load on a sets.
