@@ -93,15 +93,15 @@ XIS2 s2_n s2_p vdd vss phase_driver_inverter
 XDS2 s2_n s2 vdd vss phase_driver_inverter wn=0.5u wp=1u
 XDS2B s2_p s2b vdd vss phase_driver_inverter wn=0.5u wp=1u
 
-* Drive S3 on phi2 outside integrate cycles, once S5 is open
+* Drive S3 on phi2 outside integrate cycles, once the park is released
 * S3 opens four delay stages after phi2 falls, after S2 and S4 have closed.
 XNS3 phi2_hold integ_b s5b s3_n vdd vss phase_driver_nand3
 XIS3 s3_n s3_p vdd vss phase_driver_inverter
 XDS3 s3_n s3 vdd vss phase_driver_inverter wn=2u wp=4u $ 10 um2 of S3 NMOS gate
 XDS3B s3_p s3b vdd vss phase_driver_inverter wn=1u wp=2u $ 3 um2 of S3 PMOS gate
 
-* Drive S5 and S6 from phi1 until phi2 rises
-* S5 stays closed through the gap after phi1, so vout stays parked while S1 or S2 opening moves p
+* Drive the park (s5, s5b) from phi1 until phi2 rises
+* The park holds through the gap after phi1, so vout stays at AGND while S1 or S2 opening moves p
 * and x. In an integrate cycle the park holds vout at AGND until phi2, so the integration starts
 * from AGND after S2's charge has landed. Two more delay stages after phi1d set the latch 10 ns
 * or more after phi1 rises. phi2 clears it.
@@ -110,8 +110,8 @@ XD6 delay5 phi1_late vdd vss phase_driver_delay
 XNS5 phi1_late park_set_b vdd vss phase_driver_inverter
 XLS5A park_set_b park_b park vdd vss phase_driver_nand
 XLS5B phi2_b park park_b vdd vss phase_driver_nand
-XDS5 park_b s5 vdd vss phase_driver_inverter wn=1u wp=2u $ S5 and 4 um2 of S6 NMOS gate
-XDS5B park s5b vdd vss phase_driver_inverter wn=1u wp=2u $ S5 and S6 PMOS gates
+XDS5 park_b s5 vdd vss phase_driver_inverter wn=1u wp=2u $ S6 NMOS gate and the output stage's off switches
+XDS5B park s5b vdd vss phase_driver_inverter wn=1u wp=2u $ S6 PMOS gate
 
 * Strobe the comparator after phi2 of integrate cycles
 * The strobe spans the gap from phi2 falling to phi1 rising, after 4.8 us of integration, and the
