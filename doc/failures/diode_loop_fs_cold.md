@@ -36,3 +36,6 @@ benches/crossings/crossings.toml (`signoff sim benches/crossings/crossings.toml 
 `... hold_loop`, extracted core). The least super-diode margin is 52.4 degrees at fs and -20 C,
 and the least hold margin 52.6 degrees at sf, -20 C and 1 pF. The other benches of doc/crossings.md
 were not rerun, so that record predates the change.
+
+Later the whole aux amplifier was rebuilt from one unit finger, so the 1.3 times longer output pair
+is gone (Super-diode loop margin over mismatch); fs at -20 C now gives at least 59.5 degrees over 16 draws.

@@ -13,3 +13,6 @@ Fix, for now: the startup bench clocks the stage from power-up and measures sett
 and of the held output to their final values. It prints the static error of a as a_offset_mv.
 A well bias that centres the inverter trip point at AGND would remove the swing of b and is left
 for the corner work.
+
+Later the aux amplifier was rebuilt from one unit finger and I6 was widened, which leaves node a
+within a few mV of AGND at every corner (startup bench, a_offset_mv, printed in CI).

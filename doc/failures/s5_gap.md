@@ -8,3 +8,6 @@ Cause: with S5 open and S3 not yet closed, nothing holds the OTA's output during
 
 Fix: S5 stays closed from phi1 until phi2 rises, and S3's gate logic waits for S5 to open, so
 the two never overlap.
+
+Later S5 was removed: the output stage turns its output devices off in track and S6 alone parks
+the load, still from phi1 until phi2 rises (Output stage gain toward the rails).

@@ -13,3 +13,5 @@ Fix: the aux inverters are cut to NMOS 0.15/1 um and PMOS 0.5/0.5 um (about a fi
 current) and node a is
 loaded by the diode inverter I6, which lowers the gain of I2 into a and raises the pole at a. The
 diode_loop bench gives 61, 62 and 62 degrees at typical, slow_cold and fast_hot (schematic).
+
+Later the aux inverters were rebuilt from one wider unit finger (Super-diode loop margin over mismatch).

@@ -18,3 +18,6 @@ and fast_hot (`make mismatch`, nominal runs, extracted core). An earlier form of
 which took the levels from the taps 30 us after calibration, read 0.98% at slow_cold, and
 doubling every switch width moved it only to 1.03%, because that error was the taps' own shift
 and not the gates' settling. The switches were therefore kept at these sizes.
+
+Later the two-bank DAC gave every gate its own 1 um switch from each tap, and the cal bench now
+compares each gate with the tap it is switched to (Calibration bench probes that exist in the extraction only).

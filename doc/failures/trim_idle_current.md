@@ -9,3 +9,6 @@ are skewed they carry a net idle current into z, and nothing matches it at node 
 
 Fix: a dummy bank of the same units, gates at AGND, on node a. The offset at code 0 is now
 -2.7, -7.8 and +3.9 mV at the three corners (trim-step run, schematic).
+
+Later the dummy bank became a twin bank of switched units, whose gates step the other way from
+those on z (Trim steps split by sign on lighter units). At code 0 it still carries the idle current.
