@@ -27,7 +27,10 @@ rzload zload_src zload 1k
 * the stage in hold at the least load, with the super-diode loop opened between bo and b
 Xclock phi1 phi2 cal cal_int s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b cmp_clk vdd 0 phase_driver
 Xsample vin agnd p x vout s1 s1b s2 s2b s3 s3b s4 s4b vdd 0 sampler
-Xota x agnd agnd ota b bo zload s5 s5b 0 0 0 0 0 0 0 vdd vdd 0 ota_core
+* trim code from static sources
+vsign sign 0 0
+vmag mag 0 0
+Xota x agnd agnd ota b bo zload s5 s5b sign mag mag mag mag mag 0 vdd vdd 0 ota_core
 Xcmp vout agnd cmp_clk decision vdd 0 strongarm
 Xcload vout 0 cap_cmim w=25.77u l=25.77u
 
@@ -51,73 +54,96 @@ ihold 0 vout dc 0 ac 0
 
 .control
 op
+let supply = v(vdd)
+set vhigh = $&supply
 
-* super-diode loop alone, x at AC ground
-alter vdiode acmag = 1
-ac dec 40 1k 10g
-let tv = -v(bo)/v(b)
-set tvplot = $curplot
-alter vdiode acmag = 0
-alter idiode acmag = 1
-ac dec 40 1k 10g
-let ti = -i(vdiode)/(i(vdiode) + 1)
-let tvv = {$tvplot}.tv
-let t = (tvv*ti - 1)/(tvv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*unwrap(cphase(t))
-let tph = tph - 360*floor((tph[0] + 180)/360)
-meas ac diode_fc when tdb=0
-meas ac diode_phase find tph at=diode_fc
-let pm_deg = 180 + diode_phase
-set pm_deg = $&pm_deg
-set diode_fc = $&diode_fc
-alter idiode acmag = 0
+* code 0, then +31 (sign set) and -31, as cases 0, 1 and 2
+foreach code 0 1 2
+  if $code = 1
+    alter vsign dc = $vhigh
+    alter vmag dc = $vhigh
+  end
+  if $code = 2
+    alter vsign dc = 0
+  end
+  alter cxac = 1
+  op
 
-* both loops, x free
-alter cxac = 1e-18
-alter vdiode acmag = 1
-ac dec 40 1k 10g
-let tv = -v(bo)/v(b)
-set tvplot = $curplot
-alter vdiode acmag = 0
-alter idiode acmag = 1
-ac dec 40 1k 10g
-let ti = -i(vdiode)/(i(vdiode) + 1)
-let tvv = {$tvplot}.tv
-let t = (tvv*ti - 1)/(tvv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*unwrap(cphase(t))
-let tph = tph - 360*floor((tph[0] + 180)/360)
-meas ac combined_fc when tdb=0
-meas ac combined_phase find tph at=combined_fc
-let pm_combined_deg = 180 + combined_phase
-set pm_combined_deg = $&pm_combined_deg
-set combined_fc = $&combined_fc
-alter idiode acmag = 0
+  * super-diode loop alone, x at AC ground
+  alter vdiode acmag = 1
+  ac dec 40 1k 10g
+  let tv = -v(bo)/v(b)
+  set tvplot = $curplot
+  alter vdiode acmag = 0
+  alter idiode acmag = 1
+  ac dec 40 1k 10g
+  let ti = -i(vdiode)/(i(vdiode) + 1)
+  let tvv = {$tvplot}.tv
+  let t = (tvv*ti - 1)/(tvv + ti + 2)
+  let tdb = db(t)
+  let tph = 180/pi*unwrap(cphase(t))
+  let tph = tph - 360*floor((tph[0] + 180)/360)
+  meas ac diode_fc when tdb=0
+  meas ac diode_phase find tph at=diode_fc
+  let diode_pm = 180 + diode_phase
+  set diode_pm_{$code} = $&diode_pm
+  set diode_fc_{$code} = $&diode_fc
+  alter idiode acmag = 0
 
-* hold loop at 1 pF
-alter vhold acmag = 1
-ac dec 40 1k 10g
-let tv = -v(ota)/v(vout)
-set tvplot = $curplot
-alter vhold acmag = 0
-alter ihold acmag = 1
-ac dec 40 1k 10g
-let ti = -i(vhold)/(i(vhold) + 1)
-let tvv = {$tvplot}.tv
-let t = (tvv*ti - 1)/(tvv + ti + 2)
-let tdb = db(t)
-meas ac hold_fc when tdb=0
+  * both loops, x free
+  alter cxac = 1e-18
+  alter vdiode acmag = 1
+  ac dec 40 1k 10g
+  let tv = -v(bo)/v(b)
+  set tvplot = $curplot
+  alter vdiode acmag = 0
+  alter idiode acmag = 1
+  ac dec 40 1k 10g
+  let ti = -i(vdiode)/(i(vdiode) + 1)
+  let tvv = {$tvplot}.tv
+  let t = (tvv*ti - 1)/(tvv + ti + 2)
+  let tdb = db(t)
+  let tph = 180/pi*unwrap(cphase(t))
+  let tph = tph - 360*floor((tph[0] + 180)/360)
+  meas ac combined_fc when tdb=0
+  meas ac combined_phase find tph at=combined_fc
+  let combined_pm = 180 + combined_phase
+  set combined_pm_{$code} = $&combined_pm
+  set combined_fc_{$code} = $&combined_fc
+  alter idiode acmag = 0
 
-let diode_fc = $diode_fc
-let combined_fc = $combined_fc
-let diode_fc_mhz = diode_fc/1e6
-let combined_fc_mhz = combined_fc/1e6
-let hold_fc_mhz = hold_fc/1e6
-let fc_ratio = diode_fc/hold_fc
-let combined_fc_ratio = combined_fc/hold_fc
-echo "pm_deg = $pm_deg"
-echo "pm_combined_deg = $pm_combined_deg"
+  * hold loop at 1 pF
+  alter vhold acmag = 1
+  ac dec 40 1k 10g
+  let tv = -v(ota)/v(vout)
+  set tvplot = $curplot
+  alter vhold acmag = 0
+  alter ihold acmag = 1
+  ac dec 40 1k 10g
+  let ti = -i(vhold)/(i(vhold) + 1)
+  let tvv = {$tvplot}.tv
+  let t = (tvv*ti - 1)/(tvv + ti + 2)
+  let tdb = db(t)
+  meas ac hold_fc when tdb=0
+  set hold_fc_{$code} = $&hold_fc
+  alter ihold acmag = 0
+end
+
+* the rows' figures at code 0, the crossover ratios at every code
+echo "pm_deg = $diode_pm_0"
+echo "pm_combined_deg = $combined_pm_0"
+echo "pm_plus31_deg = $diode_pm_1"
+echo "pm_minus31_deg = $diode_pm_2"
+let diode_fc_mhz = $diode_fc_0/1e6
+let combined_fc_mhz = $combined_fc_0/1e6
+let hold_fc_mhz = $hold_fc_0/1e6
+let fc_ratio = $diode_fc_0/$hold_fc_0
+let combined_fc_ratio = $combined_fc_0/$hold_fc_0
+let fc_ratio_plus31 = $diode_fc_1/$hold_fc_1
+let fc_ratio_minus31 = $diode_fc_2/$hold_fc_2
+let combined_fc_ratio_plus31 = $combined_fc_1/$hold_fc_1
+let combined_fc_ratio_minus31 = $combined_fc_2/$hold_fc_2
 print diode_fc_mhz combined_fc_mhz hold_fc_mhz fc_ratio combined_fc_ratio
+print fc_ratio_plus31 fc_ratio_minus31 combined_fc_ratio_plus31 combined_fc_ratio_minus31
 .endc
 .end

@@ -55,7 +55,7 @@ op
 let supply = v(vdd)
 set vhigh = $&supply
 
-* code 0, then +31 and -31
+* code 0, then +31 (sign set) and -31
 
 op
 alter vprobe acmag = 1
@@ -74,8 +74,8 @@ let tph = 180/pi*unwrap(cphase(t))
 let tph = tph - 360*floor((tph[0] + 180)/360)
 meas ac fc_0 when tdb=0
 meas ac phase_0 find tph at=fc_0
-let pm_deg = 180 + phase_0
-set pm_deg = $&pm_deg
+let pm_code0_deg = 180 + phase_0
+set pm_code0_deg = $&pm_code0_deg
 let crossover_mhz = fc_0/1e6
 set crossover_mhz = $&crossover_mhz
 
@@ -100,6 +100,8 @@ meas ac fc_p31 when tdb=0
 meas ac phase_p31 find tph at=fc_p31
 let pm_plus31_deg = 180 + phase_p31
 set pm_plus31_deg = $&pm_plus31_deg
+let crossover_plus31_mhz = fc_p31/1e6
+set crossover_plus31_mhz = $&crossover_plus31_mhz
 
 alter vsign dc = 0
 op
@@ -121,10 +123,23 @@ meas ac fc_m31 when tdb=0
 meas ac phase_m31 find tph at=fc_m31
 let pm_minus31_deg = 180 + phase_m31
 set pm_minus31_deg = $&pm_minus31_deg
+let crossover_minus31_mhz = fc_m31/1e6
+set crossover_minus31_mhz = $&crossover_minus31_mhz
 
-echo "pm_deg = $pm_deg"
+* margin over the code range, the least of code 0 and both full scales
+let pm_deg = $pm_code0_deg
+if $pm_plus31_deg < pm_deg
+  let pm_deg = $pm_plus31_deg
+end
+if $pm_minus31_deg < pm_deg
+  let pm_deg = $pm_minus31_deg
+end
+print pm_deg
+echo "pm_code0_deg = $pm_code0_deg"
 echo "pm_plus31_deg = $pm_plus31_deg"
 echo "pm_minus31_deg = $pm_minus31_deg"
 echo "crossover_mhz = $crossover_mhz"
+echo "crossover_plus31_mhz = $crossover_plus31_mhz"
+echo "crossover_minus31_mhz = $crossover_minus31_mhz"
 .endc
 .end

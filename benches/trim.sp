@@ -25,6 +25,11 @@ eservo servo 0 out agnd 1
 eshift shifted agnd servo 0 1
 lservo shifted inm 1e9
 
+* start every operating point from the balanced state
+* Without it, code 15 on the set side at slow_cold fails every stepping method and ngspice's fallback
+* transient leaves the output at a rail.
+.nodeset v(out)={vdd/2} v(inm)={vdd/2} v(b)={vdd/2}
+
 .control
 op
 let supply = v(vdd)
@@ -50,6 +55,18 @@ foreach sign 1 0
     op
     let shift_mv = 1000*(v(inm) - v(agnd)) - $offset_mv
     echo "bit{$bit}_{$side}_mv = $&shift_mv"
+    set bit{$bit}_{$side} = $&shift_mv
+    alter vmag{$bit} dc = 0
+  end
+
+  * code 15, for the step into the MSB
+  foreach bit 0 1 2 3
+    alter vmag{$bit} dc = $high
+  end
+  op
+  let shift_mv = 1000*(v(inm) - v(agnd)) - $offset_mv
+  set below_msb_{$side}_mv = $&shift_mv
+  foreach bit 0 1 2 3
     alter vmag{$bit} dc = 0
   end
 end
@@ -83,9 +100,29 @@ if abs($full_clear_mv) < trim_range_mv
   let trim_range_mv = abs($full_clear_mv)
 end
 let trim_step_mv = (abs($full_set_mv) + abs($full_clear_mv))/63
+
+* margin of the reach toward the side that corrects the offset, less the offset
+* The side is found from the shifts' signs, not assumed, so a DAC that steps the wrong way shows a
+* negative margin.
+let reach_up_mv = $full_clear_mv
+let reach_down_mv = $full_set_mv
+if $full_set_mv > $full_clear_mv
+  let reach_up_mv = $full_set_mv
+  let reach_down_mv = $full_clear_mv
+end
+if $offset_mv < 0
+  let trim_margin_mv = reach_up_mv + $offset_mv
+else
+  let trim_margin_mv = -reach_down_mv - $offset_mv
+end
+
+* steps from code 15 to code 16 on each sign
+let msb_step_clear_mv = abs($bit4_clear - $below_msb_clear_mv)
+let msb_step_set_mv = abs($bit4_set - $below_msb_set_mv)
+
 echo "trim_offset_mv = $offset_mv"
 echo "full_set_mv = $full_set_mv"
 echo "full_clear_mv = $full_clear_mv"
-print trim_range_mv trim_step_mv
+print trim_range_mv trim_step_mv trim_margin_mv msb_step_clear_mv msb_step_set_mv
 .endc
 .end
