@@ -1,9 +1,9 @@
 # Trim steps split by sign on lighter units
 
-The trim DAC took a third of the core current. The first lighter design followed the plan: units
-at 1/53 of I1 in W/L, gates stepped by 2 vdd/32 from AGND, and the dummy bank on node a halved.
-At typical the two signs then split by 30% on bit 0 (-1.443 against +1.112 mV at x), and at
-slow_cold the full-scale operating point failed to converge (trim bench, schematic).
+The trim DAC took a third of the core current. The first lighter design had units at 1/53 of I1 in
+W/L, gates stepped by 2 vdd/32 from AGND, and the dummy bank on node a halved. At typical the two
+signs then split by 30% on bit 0 (-1.443 against +1.112 mV at x), and at slow_cold the full-scale
+operating point failed to converge (trim bench, schematic).
 
 Cause: the unit's PMOS (L = 1 um) is moderately inverted and curves more than the strongly
 inverted long NMOS, so at a step of 2 vdd/32 sources beat sinks. Other unit proportions (NMOS up to
