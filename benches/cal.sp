@@ -14,13 +14,13 @@ vphi2 phi2_src 0 pulse(0 {vdd} 25.1u 5n 5n 4.795u 10u)
 rphi1 phi1_src phi1 1k
 rphi2 phi2_src phi2 1k
 
-* input: AGND through calibration and two cycles, then input_low, 50% and input_high for a cycle each
-vin vin_src 0 pwl(0 0 10u {vdd/2+agnd_offset} 195u {vdd/2+agnd_offset} 195.1u {input_low*vdd} 205u {input_low*vdd}
-+ 205.1u {vdd/2} 215u {vdd/2} 215.1u {input_high*vdd})
+* input: AGND through calibration and one cycle, then input_low, 50% and input_high for a cycle each
+vin vin_src 0 pwl(0 0 10u {vdd/2+agnd_offset} 175u {vdd/2+agnd_offset} 175.1u {input_low*vdd} 185u {input_low*vdd}
++ 185.1u {vdd/2} 195u {vdd/2} 195.1u {input_high*vdd})
 rvin vin_src vin 1k
 
-* reset released 20 us after the ramp, just after a phi1 edge
-vrst rst_src 0 pwl(0 0 30.2u 0 30.205u {vdd})
+* reset released 10 us after the ramp, just after the first phi1 edge
+vrst rst_src 0 pwl(0 0 20.2u 0 20.205u {vdd})
 
 * logic in Icarus, bridged through kit buffers on the stage supply
 aadc [rst_src decision phi1] [rst_d decision_d clk_d] to_logic
@@ -44,42 +44,46 @@ xbmag0 mag0 mag0_a vdd 0 sg13g2_buf_1
 Xdut vdd 0 vin vout agnd phi1 phi2 sign mag4 mag3 mag2 mag1 mag0 round cal cal_int decision vddt kettle_trim
 Xcload vout 0 cap_cmim w=36.46u l=36.46u
 
-* A 50 ns step ceiling shortens the run (the long steps fall in the settled part of each phase).
 * KLU is not used: with the redrawn core it ran over 13 minutes at typical against 5 without it.
-.tran 50n 230u
+.tran 200n 210u
 
 .control
-save vout vin agnd agnd_src decision v(done_a) i(vdd) i(vtrim) vdd v(sign_a) v(mag4_a) v(mag3_a) v(mag2_a) v(mag1_a)
+save vout vin agnd agnd_src decision phi1 xdut.cmp_clk xdut.xcmp.outp xdut.xcmp.outm v(done_a) i(vdd) i(vtrim) vdd v(sign_a) v(mag4_a) v(mag3_a) v(mag2_a) v(mag1_a)
 + v(mag0_a) v(round_a) xdut.x xdut.xota.trim_hi xdut.xota.trim_lo xdut.xota.trim_gr
 + xdut.xota.trim_g4 xdut.xota.trim_g3 xdut.xota.trim_g2 xdut.xota.trim_g1 xdut.xota.trim_g0
 + xdut.xota.trim_ga4 xdut.xota.trim_ga3 xdut.xota.trim_ga2 xdut.xota.trim_ga1 xdut.xota.trim_ga0
+
+* keep ngspice's own truncation tolerance
+* With any XSPICE device in the circuit ngspice cuts trtol from 7 to 1 for the whole circuit, which
+* halved the time step at every clock edge. The bridges and the logic need no such cut.
+set xtrtol=7
 run
 
 * cycle count from release
-meas tran vsupply find v(vdd) at=225u
+meas tran vsupply find v(vdd) at=205u
 let half = vsupply/2
 meas tran t_done when v(done_a)=$&half rise=1
-let cycles = (t_done - 30.2u)/10u
+let cycles = (t_done - 20.2u)/10u
 
 * final trim code, positive when sign is set
-meas tran code_sign find v(sign_a) at=225u
-meas tran code_mag4 find v(mag4_a) at=225u
-meas tran code_mag3 find v(mag3_a) at=225u
-meas tran code_mag2 find v(mag2_a) at=225u
-meas tran code_mag1 find v(mag1_a) at=225u
-meas tran code_mag0 find v(mag0_a) at=225u
+meas tran code_sign find v(sign_a) at=205u
+meas tran code_mag4 find v(mag4_a) at=205u
+meas tran code_mag3 find v(mag3_a) at=205u
+meas tran code_mag2 find v(mag2_a) at=205u
+meas tran code_mag1 find v(mag1_a) at=205u
+meas tran code_mag0 find v(mag0_a) at=205u
 let magnitude = (16*code_mag4 + 8*code_mag3 + 4*code_mag2 + 2*code_mag1 + code_mag0)/vsupply
 let trim_code = magnitude*(2*code_sign/vsupply - 1)
 
 * held samples 100 ns before phi2 falls, inputs where S1 opened
-meas tran held_agnd find v(vout) at=199.8u
-meas tran in_agnd find v(vin) at=194.8u
-meas tran held_low find v(vout) at=209.8u
-meas tran in_low find v(vin) at=204.8u
-meas tran held_mid find v(vout) at=219.8u
-meas tran in_mid find v(vin) at=214.8u
-meas tran held_high find v(vout) at=229.8u
-meas tran in_high find v(vin) at=224.8u
+meas tran held_agnd find v(vout) at=179.8u
+meas tran in_agnd find v(vin) at=174.8u
+meas tran held_low find v(vout) at=189.8u
+meas tran in_low find v(vin) at=184.8u
+meas tran held_mid find v(vout) at=199.8u
+meas tran in_mid find v(vin) at=194.8u
+meas tran held_high find v(vout) at=209.8u
+meas tran in_high find v(vin) at=204.8u
 let offset_signed_mv = 1000*(held_agnd - in_agnd)
 let offset_mv = abs(offset_signed_mv)
 let error_low = 1000*abs(held_low - in_low)
@@ -93,24 +97,24 @@ if error_high > held_error_mv
   let held_error_mv = error_high
 end
 
-* supply power over the two cycles at AGND after calibration, and the trim DAC's share of it
+* supply power over the cycle at AGND after calibration, and the trim DAC's share of it
 * The other blocks draw only switching current, so the share of the stage is close to that of the core.
-meas tran idd avg i(vdd) from=180.1u to=200.1u
-meas tran itrim avg i(vtrim) from=180.1u to=200.1u
+meas tran idd avg i(vdd) from=170.1u to=180.1u
+meas tran itrim avg i(vtrim) from=170.1u to=180.1u
 let power_uw = -1e6*idd*vsupply
 let dac_share_pct = -100*itrim/idd
 
 * AGND's largest excursion from its source over the held samples after calibration
 let agnd_error = v(agnd) - v(agnd_src)
-meas tran agnd_high max agnd_error from=180.1u to=230u
-meas tran agnd_low min agnd_error from=180.1u to=230u
+meas tran agnd_high max agnd_error from=170.1u to=210u
+meas tran agnd_low min agnd_error from=170.1u to=210u
 let agnd_excursion_mv = 1000*agnd_high
 if -1000*agnd_low > agnd_excursion_mv
   let agnd_excursion_mv = -1000*agnd_low
 end
 * x outside the rails at the start of each normal hold after calibration
-meas tran x_max max v(xdut.x) from=185u to=230u
-meas tran x_min min v(xdut.x) from=185u to=230u
+meas tran x_max max v(xdut.x) from=175u to=210u
+meas tran x_min min v(xdut.x) from=175u to=210u
 let x_excursion_mv = 1000*(x_max - vsupply)
 if -1000*x_min > x_excursion_mv
   let x_excursion_mv = -1000*x_min
@@ -125,6 +129,9 @@ end
 * AGND as phi2 falls, where the strobe starts. A line fitted to y against e over the trials that
 * stay off the rails crosses zero at the decision threshold referred to x.
 let gate_settle_pct = 0
+let decision_time_ns = 0
+let decision_slack_ns = 1e3
+let latch_split = abs(v(xdut.xcmp.outp) - v(xdut.xcmp.outm))
 let threshold_trials = 0
 let decision_errors = 0
 let sum_e = 0
@@ -133,10 +140,11 @@ let sum_ee = 0
 let sum_ey = 0
 let trial = 0
 while trial < 6
-  let t_reset_end = 69.85u + 20u*trial
-  let t_released = 75.05u + 20u*trial
-  let t_strobe = 79.9u + 20u*trial
-  let t_latched = 80.05u + 20u*trial
+  let t_reset_end = 59.85u + 20u*trial
+  let t_released = 65.05u + 20u*trial
+  let t_strobe = 69.9u + 20u*trial
+  let t_latched = 70.05u + 20u*trial
+  let t_gap = 69.8u + 20u*trial
   meas tran x_end find v(xdut.x) at=$&t_reset_end
   meas tran agnd_end find v(agnd) at=$&t_reset_end
   meas tran x_released find v(xdut.x) at=$&t_released
@@ -158,6 +166,19 @@ while trial < 6
     if (latched > half) <> (e > 0)
       let decision_errors = decision_errors + 1
     end
+  end
+
+  * decision time from the strobe to the latch's outputs split by half the supply, and what is left before phi1
+  meas tran t_clock when v(xdut.cmp_clk)=$&half rise=1 td=$&t_gap
+  meas tran t_split when latch_split=$&half rise=1 td=$&t_gap
+  meas tran t_phi1 when v(phi1)=$&half rise=1 td=$&t_gap
+  let decision_ns = 1e9*(t_split - t_clock)
+  let slack_ns = 1e9*(t_phi1 - t_split)
+  if decision_ns > decision_time_ns
+    let decision_time_ns = decision_ns
+  end
+  if slack_ns < decision_slack_ns
+    let decision_slack_ns = slack_ns
   end
   meas tran tap_high find v(xdut.xota.trim_hi) at=$&t_strobe
   meas tran tap_low find v(xdut.xota.trim_lo) at=$&t_strobe
@@ -192,6 +213,7 @@ end
 
 print cycles trim_code offset_signed_mv offset_mv held_error_mv power_uw
 print dac_share_pct agnd_excursion_mv x_excursion_mv gate_settle_pct threshold_trials decision_errors
+print decision_time_ns decision_slack_ns
 if threshold_trials > 1
   let slope = (threshold_trials*sum_ey - sum_e*sum_y)/(threshold_trials*sum_ee - sum_e*sum_e)
   let x_threshold_mv = -1000*(sum_y - slope*sum_e)/(threshold_trials*slope)

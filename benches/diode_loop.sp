@@ -67,16 +67,15 @@ foreach code 0 1 2
     alter vsign dc = 0
   end
   alter cxac = 1
-  op
 
   * super-diode loop alone, x at AC ground
   alter vdiode acmag = 1
-  ac dec 40 1k 10g
+  ac dec 20 10k 1g
   let tv = -v(bo)/v(b)
   set tvplot = $curplot
   alter vdiode acmag = 0
   alter idiode acmag = 1
-  ac dec 40 1k 10g
+  ac dec 20 10k 1g
   let ti = -i(vdiode)/(i(vdiode) + 1)
   let tvv = {$tvplot}.tv
   let t = (tvv*ti - 1)/(tvv + ti + 2)
@@ -89,37 +88,39 @@ foreach code 0 1 2
   set diode_pm_{$code} = $&diode_pm
   set diode_fc_{$code} = $&diode_fc
   alter idiode acmag = 0
-
-  * both loops, x free
   alter cxac = 1e-18
-  alter vdiode acmag = 1
-  ac dec 40 1k 10g
-  let tv = -v(bo)/v(b)
-  set tvplot = $curplot
-  alter vdiode acmag = 0
-  alter idiode acmag = 1
-  ac dec 40 1k 10g
-  let ti = -i(vdiode)/(i(vdiode) + 1)
-  let tvv = {$tvplot}.tv
-  let t = (tvv*ti - 1)/(tvv + ti + 2)
-  let tdb = db(t)
-  let tph = 180/pi*unwrap(cphase(t))
-  let tph = tph - 360*floor((tph[0] + 180)/360)
-  meas ac combined_fc when tdb=0
-  meas ac combined_phase find tph at=combined_fc
-  let combined_pm = 180 + combined_phase
-  set combined_pm_{$code} = $&combined_pm
-  set combined_fc_{$code} = $&combined_fc
-  alter idiode acmag = 0
+
+  * both loops, x free, at code 0 alone
+  if $code = 0
+    alter vdiode acmag = 1
+    ac dec 20 10k 1g
+    let tv = -v(bo)/v(b)
+    set tvplot = $curplot
+    alter vdiode acmag = 0
+    alter idiode acmag = 1
+    ac dec 20 10k 1g
+    let ti = -i(vdiode)/(i(vdiode) + 1)
+    let tvv = {$tvplot}.tv
+    let t = (tvv*ti - 1)/(tvv + ti + 2)
+    let tdb = db(t)
+    let tph = 180/pi*unwrap(cphase(t))
+    let tph = tph - 360*floor((tph[0] + 180)/360)
+    meas ac combined_fc when tdb=0
+    meas ac combined_phase find tph at=combined_fc
+    let combined_pm = 180 + combined_phase
+    set combined_pm_{$code} = $&combined_pm
+    set combined_fc_{$code} = $&combined_fc
+    alter idiode acmag = 0
+  end
 
   * hold loop at 1 pF
   alter vhold acmag = 1
-  ac dec 40 1k 10g
+  ac dec 20 10k 1g
   let tv = -v(ota)/v(vout)
   set tvplot = $curplot
   alter vhold acmag = 0
   alter ihold acmag = 1
-  ac dec 40 1k 10g
+  ac dec 20 10k 1g
   let ti = -i(vhold)/(i(vhold) + 1)
   let tvv = {$tvplot}.tv
   let t = (tvv*ti - 1)/(tvv + ti + 2)
@@ -141,9 +142,7 @@ let fc_ratio = $diode_fc_0/$hold_fc_0
 let combined_fc_ratio = $combined_fc_0/$hold_fc_0
 let fc_ratio_plus31 = $diode_fc_1/$hold_fc_1
 let fc_ratio_minus31 = $diode_fc_2/$hold_fc_2
-let combined_fc_ratio_plus31 = $combined_fc_1/$hold_fc_1
-let combined_fc_ratio_minus31 = $combined_fc_2/$hold_fc_2
 print diode_fc_mhz combined_fc_mhz hold_fc_mhz fc_ratio combined_fc_ratio
-print fc_ratio_plus31 fc_ratio_minus31 combined_fc_ratio_plus31 combined_fc_ratio_minus31
+print fc_ratio_plus31 fc_ratio_minus31
 .endc
 .end

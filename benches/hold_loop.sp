@@ -57,7 +57,6 @@ set vhigh = $&supply
 
 * code 0, then +31 (sign set) and -31
 
-op
 alter vprobe acmag = 1
 alter iprobe acmag = 0
 ac dec 40 1k 1g
@@ -81,7 +80,6 @@ set crossover_mhz = $&crossover_mhz
 
 alter vsign dc = $vhigh
 alter vmag dc = $vhigh
-op
 alter vprobe acmag = 1
 alter iprobe acmag = 0
 ac dec 40 1k 1g
@@ -104,7 +102,6 @@ let crossover_plus31_mhz = fc_p31/1e6
 set crossover_plus31_mhz = $&crossover_plus31_mhz
 
 alter vsign dc = 0
-op
 alter vprobe acmag = 1
 alter iprobe acmag = 0
 ac dec 40 1k 1g

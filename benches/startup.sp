@@ -21,7 +21,7 @@ rcalint 0 cal_int 1k
 Xdut vdd 0 vin vout agnd phi1 phi2 0 0 0 0 0 0 0 cal cal_int decision vddt kettle_trim
 Xcload vout 0 cap_cmim w=36.46u l=36.46u
 
-.tran 10n 110u
+.tran 200n 110u
 
 .control
 save vdd vout agnd xdut.xota.a xdut.b

@@ -28,7 +28,8 @@ def stage_deck(corner):
     body = body.replace('sim_args=["$ROOT/build/rtl/cal_seq_cosim.vvp"]', 'sim_args=["cal_seq_cosim.vvp"]')
     if "$ROOT" in body:
         raise RuntimeError("the cal bench names $ROOT where it cannot be resolved")
-    control = (".control\nsave " + " ".join(SIGNALS) + "\nrun\n"
+    # keep ngspice's own truncation tolerance with the XSPICE logic in the circuit, as the cal bench does
+    control = (".control\nsave " + " ".join(SIGNALS) + "\nset xtrtol=7\nrun\n"
                "wrdata stage.txt " + " ".join(SIGNALS) + "\n.endc\n.end\n")
     body = re.sub(r"\.control.*", control, body, flags=re.S)
     levels = ngspice.ROOT / "benches" / "levels.param"
@@ -114,7 +115,7 @@ def main(argv=None):
         link.unlink()
     link.symlink_to(VVP)
 
-    log(f"run: simulating the stage at {args.corner}, about three minutes on one core")
+    log(f"run: simulating the stage at {args.corner}, about two minutes on one core")
     ngspice.run(stage_deck(corner), folder, timeout=1800)
     time, signals = read_waveforms(folder / "stage.txt")
     plot(time, signals, corner["vdd"], folder / "stage.png")

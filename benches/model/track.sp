@@ -37,7 +37,6 @@ foreach fraction 0.06 0.10 0.14 0.18 0.22 0.26 0.30 0.34 0.38 0.42 0.46 0.50 0.5
   let level = $fraction*$supply
   set level_text = $&level
   alter vin dc = $&level
-  op
   ac lin 1 100k 100k
   let inverse = 1/(v(p) - v(x))
   let tau = imag(inverse)/(2*pi*100e3)
