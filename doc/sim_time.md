@@ -1,0 +1,62 @@
+# Simulation time of the sign-off run
+
+The sign-off run spends most of its time in the long transients of the whole stage: the cal bench
+(27 runs, the nominal and 8 draws at each corner), the thd bench and the model bench's own copy of
+it, linearity and startup. Their cost is set by the time steps that ngspice takes, and each clock
+edge takes hundreds of them, because the phase driver and the switches change state within a few
+nanoseconds.
+
+## What limited the time step
+
+In the cal bench, between clock edges the step sat at the 50 ns ceiling of `.tran 50n`. At the
+edges it was cut by ngspice itself: with any XSPICE device in the circuit (the bridges and the
+d_cosim logic) ngspice lowers the truncation tolerance trtol from 7 to 1 for the whole circuit
+("Reducing trtol to 1 for xspice 'A' devices" in every run log). The control variable xtrtol sets
+it back, and nothing in the bridges or the logic needs the tighter value, because their outputs
+are digital events. The option trtol on a .options line has no effect there, and neither had
+itl4. A reltol of 1e-3 would have saved as much, but the configurations keep 1e-4 for the
+convergence failure on agnd (Timestep too small on agnd at a clock edge).
+
+On a 90 us cut of the cal deck at typical (the first seven clocked cycles), ngspice reported:
+
+| Variant | Accepted time points | Newton iterations |
+|---|---|---|
+| as before: `.tran 50n`, trtol 1 | 7,930 | 33,461 |
+| `.options trtol=70` | 7,930 | 33,461 |
+| `.tran 200n` | 6,770 | 31,545 |
+| `set xtrtol=7` | 4,935 | 21,961 |
+| `set xtrtol=7` and `.tran 200n` (taken) | 3,713 | 19,549 |
+| `set xtrtol=7` and `.tran 1u` | 3,470 | 19,240 |
+
+## Changes
+
+- cal: `set xtrtol=7` and a 200 ns step ceiling. The reset is released at the first phi1 edge,
+  10 us after the supply ramp (the core settles within 2.4 us at slow_cold), and one cycle at AGND
+  after calibration gives the offset and the power, so the run ends at 210 us in place of 230 us.
+  The whole cal run at typical went from 100,772 to 53,333 Newton iterations.
+- thd, linearity and startup: a 200 ns step ceiling (it was 50, 10 and 10 ns). startup reads its
+  0.5 us grid by interpolation, which gave the same settling time as the 10 ns run at every
+  corner, while a 50 ns ceiling moved fast_hot by one grid point.
+- diode_loop, hold_loop and the model bench's track run: no `op` before an AC sweep, which computes
+  its own operating point. diode_loop sweeps 10 kHz to 1 GHz at 20 points a decade.
+
+## Figures before and after
+
+Each pair was run with `signoff sim signoff/kettle_trim.toml BENCH --corner typical,slow_cold,fast_hot`
+on the extracted core of commit cfb9388 and the other blocks' schematics, the first figure with the
+benches of that commit and the second with the shortened ones.
+
+| Figure | typical | slow_cold | fast_hot | Margin to the limit, least |
+|---|---|---|---|---|
+| cal offset_signed_mv | 0.2224 / 0.2221 | -0.6252 / -0.6261 | 0.4314 / 0.4308 | 1.37 mV |
+| cal held_error_mv | 1.4142 / 1.4143 | 1.3393 / 1.3404 | 3.0443 / 3.0403 | 4.46 mV |
+| cal power_uw | 22.825 / 22.828 | 3.8065 / 3.8091 | 73.984 / 73.988 | 17.2 uW at typical |
+| cal cycles | 14.9905 / 14.9905 | 14.9905 / 14.9905 | 14.9905 / 14.9905 | 1.0 cycle |
+| thd thd_dbc | -71.088 / -71.088 | -54.924 / -54.933 | -54.946 / -54.945 | 14.9 dB |
+| linearity slope | 0.995984 / 0.99598 | 0.997291 / 0.997293 | 0.99272 / 0.99272 | 0.0077 |
+| startup settle_us | 1.35 / 1.35 | 2.35 / 2.35 | 1.35 / 1.35 | 47.6 us |
+| diode_loop pm_deg | 60.015 / 60.013 | 63.225 / 63.223 | 59.555 / 59.521 | 9.5 deg |
+
+Every figure moved by less than a tenth of its margin. The cal bench's 8 draws at fast_hot
+(`--samples 8`) gave the same trim code on every draw, and the held offset moved by at most
+0.0011 mV.
