@@ -91,3 +91,35 @@ def test_signed_spread_needs_two_draws(tmp_path):
         datasheet.signed_spread(tmp_path, "typical")
     with pytest.raises(FileNotFoundError):
         datasheet.signed_spread(tmp_path, "slow_cold")
+
+
+def write_cal_runs(root, corner, values):
+    for where, value in values:
+        folder = root / where
+        folder.mkdir()
+        (folder / "run.log").write_text(f"decision_slack_ns = {value}\n")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_and_greatest_over_the_nominal_run_and_draws(tmp_path, order):
+    print("datasheet: the comparator's slack is the least over the nominal run and the draws")
+    runs = [("slow_cold", 129.3), ("slow_cold_sample_1", 88.5), ("slow_cold_sample_2", 140.0)][::order]
+    write_cal_runs(tmp_path, "slow_cold", runs)
+    assert datasheet.least_over_draws(tmp_path, "slow_cold", "decision_slack_ns") == 88.5
+    assert datasheet.greatest_over_draws(tmp_path, "slow_cold", "decision_slack_ns") == 140.0
+
+
+def test_draws_without_the_nominal_run_fail(tmp_path):
+    print("datasheet: the nominal cal run must be there beside its draws")
+    write_cal_runs(tmp_path, "slow_cold", [("slow_cold_sample_1", 88.5)])
+    with pytest.raises(FileNotFoundError):
+        datasheet.least_over_draws(tmp_path, "slow_cold", "decision_slack_ns")
+
+
+def test_a_run_without_the_figure_fails(tmp_path):
+    print("datasheet: a cal run that did not print the figure is refused")
+    write_cal_runs(tmp_path, "slow_cold", [("slow_cold", 129.3)])
+    (tmp_path / "slow_cold_sample_1").mkdir()
+    (tmp_path / "slow_cold_sample_1" / "run.log").write_text("offset_mv = 0.2\n")
+    with pytest.raises(KeyError):
+        datasheet.least_over_draws(tmp_path, "slow_cold", "decision_slack_ns")
