@@ -14,7 +14,7 @@ SIZE = {
     "aux_p": (1.0, 0.2),
     "load_n": (0.38, 1.5),   # I6
     "load_p": (2.5, 0.5),
-    "loadr_n": (0.15, 1.5),  # I6'
+    "loadr_n": (0.3, 3.1),   # I6', twice the output stage's XMN5 and XMP5
     "loadr_p": (1.6, 1.0),
     "zswitch_n": (1.0, 0.3),  # I6' switches
     "zswitch_p": (2.0, 0.3),
@@ -369,7 +369,9 @@ def control(kind, bits, sign=False):
 
 def core(kind):
     """The aux amplifier and I6 on the a side of the common-centroid strips of I2 and I1, each strip with a
-    dummy at each end, and I6' with its switch on the z side, so that a and z stay short."""
+    dummy at each end, and I6' with its switch and the PMOS of I6's copy on the z side, so that a and z stay
+    short."""
+    copy = [mos("p", SIZE["load_p"], ["agnd"], ["z", "vdd"])] if kind == "p" else []
     rail = "vss" if kind == "n" else "vdd"
     size = lambda name: SIZE[f"{name}_{kind}"]
     fingers = 2 if kind == "n" else 4
@@ -384,6 +386,7 @@ def core(kind):
             tap(kind),
             mos(kind, size("pair"), mirror, pair), tap(kind),
             mos(kind, size("pair"), crossed, pair), tap(kind),
+            *copy,
             mos(kind, size("loadr"), ["z"], ["z", load]),
             mos(kind, size("zswitch"), [switch] * 4, [load, rail, load, rail, load]),
             mos(kind, SIZE["logic_" + kind], ["zload"], [rail, "zload_b"]),
@@ -405,14 +408,15 @@ OUTPUT = {"n": [mos("n", SIZE["in5_n"], ["z"], ["za", "vss"]),
 
 # floorplan, bottom to top
 # The output stage's NMOS share the string's row, next to the core, and the string's taps run down to the
-# selectors.
+# selectors. The NMOS of I6's copy on z goes there too, beside XMN5. In the core's NMOS row it would shift
+# that row against the PMOS row and cost z a second track.
 TAPS = {0: "vddt", 15: "trim_hi", 16: "agnd", 17: "trim_lo", 32: "vss"}
 rows = [Row(control("n", BITS[:3], sign=True)), Row(control("p", BITS[:3], sign=True)),
         Row(control("n", BITS[3:])), Row(control("p", BITS[3:]))]
 rows += [Row(units(pattern)) for pattern in PLAN]
 rows += [Row(core("n")), Row(core("p") + OUTPUT["p"] + [tap("p")])]
 rows += [Row([string(32, TAPS, SIZE["string"]), string(2, {0: "park", 2: "agnd"}, SIZE["string"]),
-              tap("n"), *OUTPUT["n"], tap("n")])]
+              tap("n"), mos("n", SIZE["load_n"], ["agnd"], ["vss", "z"]), *OUTPUT["n"], tap("n")])]
 
 # nets by channel: channel c holds the wires going up from row c-1 (group 0) and down from row c (group 1)
 # Every row is drawn once at y = 0 only to learn its pins, because the channel heights set the rows' places.

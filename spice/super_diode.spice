@@ -35,8 +35,20 @@ XMP3R bo agnd vdd vdd sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * frequency. At twice I6' the drawn core left 48 deg on the worst of 16 draws.
 XMN6 a a vss vss sg13_lv_nmos w=0.38u l=1.5u as=0.129p ad=0.129p ps=1.44u pd=1.44u $ 2.5 times I6 prime, about a third of I1's NMOS current
 XMP6 a a vdd vdd sg13_lv_pmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ short channel, little gate area on a
-XMN6R z z loadn vss sg13_lv_nmos w=0.15u l=1.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ about 1/7 of I1's NMOS current, first-stage gain near 7
-XMP6R z z loadp vdd sg13_lv_pmos w=1.6u l=1u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ equal to the I6' NMOS in W/L ratio
+
+* I6' from the output stage's input devices
+* I6' is sized as two of XMN5 and XMP5 in parallel, so it carries no current where the output stage
+* balances, and z rests there with x at AGND. The balance point then reaches x only through the
+* output conductances on z, not through I6'.
+XMN6R z z loadn vss sg13_lv_nmos w=0.3u l=3.1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ twice XMN5 in one finger, about 1/7 of I1's NMOS current
+XMP6R z z loadp vdd sg13_lv_pmos w=1.6u l=1u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ twice XMP5, one finger for the width of the PMOS row
+
+* I6's idle current on z
+* Where I6 trips off AGND, as at the skewed corners, its idle current at AGND has nothing to match
+* it on z, so z gets an equal copy of I6 with its gate at agnd. The copy has no switch and stays on
+* with zload low, where it still balances I6.
+XMN6C z agnd vss vss sg13_lv_nmos w=0.38u l=1.5u as=0.129p ad=0.129p ps=1.44u pd=1.44u $ equal to I6
+XMP6C z agnd vdd vdd sg13_lv_pmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ equal to I6
 
 * I6' switch, on while zload is high
 * The switches sit in the sources at the rails, so they add no capacitance on z and see the
