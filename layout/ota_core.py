@@ -369,9 +369,9 @@ def control(kind, bits, sign=False):
 
 def core(kind):
     """The aux amplifier and I6 on the a side of the common-centroid strips of I2 and I1, each strip with a
-    dummy at each end, and I6' with its switch and the PMOS of I6's copy on the z side, so that a and z stay
-    short."""
-    copy = [mos("p", SIZE["load_p"], ["agnd"], ["z", "vdd"])] if kind == "p" else []
+    dummy at each end, and I6' with its switch on the z side, so that a and z stay short. The PMOS of I6's copy
+    on z ends the core's part of the PMOS row, next to the output stage."""
+    copy = [mos("p", SIZE["load_p"], ["agnd"], ["vdd", "z"])] if kind == "p" else []
     rail = "vss" if kind == "n" else "vdd"
     size = lambda name: SIZE[f"{name}_{kind}"]
     fingers = 2 if kind == "n" else 4
@@ -386,10 +386,10 @@ def core(kind):
             tap(kind),
             mos(kind, size("pair"), mirror, pair), tap(kind),
             mos(kind, size("pair"), crossed, pair), tap(kind),
-            *copy,
             mos(kind, size("loadr"), ["z"], ["z", load]),
             mos(kind, size("zswitch"), [switch] * 4, [load, rail, load, rail, load]),
             mos(kind, SIZE["logic_" + kind], ["zload"], [rail, "zload_b"]),
+            *copy,
             tap(kind)]
 
 
@@ -416,7 +416,7 @@ rows = [Row(control("n", BITS[:3], sign=True)), Row(control("p", BITS[:3], sign=
 rows += [Row(units(pattern)) for pattern in PLAN]
 rows += [Row(core("n")), Row(core("p") + OUTPUT["p"] + [tap("p")])]
 rows += [Row([string(32, TAPS, SIZE["string"]), string(2, {0: "park", 2: "agnd"}, SIZE["string"]),
-              tap("n"), mos("n", SIZE["load_n"], ["agnd"], ["vss", "z"]), *OUTPUT["n"], tap("n")])]
+              tap("n"), mos("n", SIZE["load_n"], ["agnd"], ["z", "vss"]), *OUTPUT["n"], tap("n")])]
 
 # nets by channel: channel c holds the wires going up from row c-1 (group 0) and down from row c (group 1)
 # Every row is drawn once at y = 0 only to learn its pins, because the channel heights set the rows' places.
