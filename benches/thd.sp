@@ -24,8 +24,9 @@ rvin vin_src vin 1k
 Xdut vdd 0 vin vout agnd phi1 phi2 0 0 0 0 0 0 0 cal cal_int decision vddt kettle_trim
 Xcload vout 0 cap_cmim w=36.46u l=36.46u
 
-* KLU and a 50 ns step ceiling, as in the cal bench
-.options klu
+* a 50 ns step ceiling, as in the cal bench
+* KLU is left out here too. On the core with the output PMOS row reordered it needed three times
+* the Newton iterations of the default solver for the same time points.
 .tran 50n 290u
 
 .control

@@ -6,13 +6,17 @@
 * (gm/Id about 10 /V at fast_hot against 5), which holds the gain at 25% output within about 4 dB
 * of mid-supply.
 XMN5 za z vss vss sg13_lv_nmos w=0.15u l=3.1u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long channel, little gate area on z; sets the hold crossover with XMP5
-XMP5 out z sp vdd sg13_lv_pmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ drives the output directly, trips near AGND with XMN5
+XMP5 out z sp vdd sg13_lv_pmos w=0.56u l=1u as=0.1904p ad=0.1904p ps=1.8u pd=1.8u $ drives the output directly, trips near AGND with XMN5; 0.7 of its first width for the hold loop's margin
 
-* pull-down mirrors, XMP7 with XMP7M and XMN7 with XMN5O matched
+* pull-down mirrors, XMN7 with XMN5O matched, XMP7M at 0.7 of XMP7
+* Both output currents are 0.7 of the earlier sizing's, so the hold crossover falls by 0.7 at every
+* corner while the gain and the balance of z stay. Keep the ratio in the PMOS mirror. Taken in the
+* NMOS pair instead, XMP5's narrow-width shift is not matched and the offset moves by 0.6 mV at the
+* fs corners.
 XMP7 za za vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 um2 for matching, which sets the spread of the hold crossover
-XMP7M ga za vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to XMP7
-XMN7 ga ga vss vss sg13_lv_nmos w=0.5u l=2.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ equal to XMN5O
-XMN5O out ga vss vss sg13_lv_nmos w=0.5u l=2.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ gate near 0.3 V at every corner; long for output resistance, small to keep the pole at ga fast
+XMP7M ga za vdd vdd sg13_lv_pmos w=0.7u l=1u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ 0.7 of XMP7, as XMP5 is of its first width
+XMN7 ga ga vss vss sg13_lv_nmos w=0.35u l=2.5u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ equal to XMN5O
+XMN5O out ga vss vss sg13_lv_nmos w=0.35u l=2.5u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ gate near 0.3 V at every corner; long for output resistance, small to keep the pole at ga fast
 
 * output devices off in track
 * With both off, S6 alone parks the load, and z rests wherever the first stage puts it.
