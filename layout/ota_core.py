@@ -14,7 +14,7 @@ SIZE = {
     "aux_p": (1.0, 0.2),
     "load_n": (0.38, 1.5),   # I6
     "load_p": (2.5, 0.5),
-    "loadr_n": (0.3, 3.1),   # I6', twice the output stage's XMN5 and XMP5
+    "loadr_n": (0.3, 3.1),   # I6', twice XMN5 and the PMOS that balances it
     "loadr_p": (1.6, 1.0),
     "zswitch_n": (1.0, 0.3),  # I6' switches
     "zswitch_p": (2.0, 0.3),
@@ -394,20 +394,17 @@ def core(kind):
 
 
 # output stage devices
-SIZE.update({"in5_n": (0.15, 3.1), "in5_p": (0.56, 1.0), "mirror5_n": (0.35, 2.5), "mirror5_p": (1.0, 1.0),
-             "mirror5m_p": (0.7, 1.0),
-             "gate5_n": (0.15, 0.13), "gate5_p": (2.0, 0.13), "s6_n": (4.0, 1.0), "s6_p": (4.0, 0.3),
-             })
-# XMP7 and XMP7M differ in width, so they take two strips. In this order the channel below the PMOS
-# row needs no more tracks than before, and the core stays within its area.
+SIZE.update({"in5_n": (0.15, 3.1), "in5_p": (0.64, 1.0), "mirror5_n": (0.5, 2.5), "mirror5o_n": (0.4, 2.5),
+             "mirror5_p": (1.0, 1.0), "gate5_n": (0.15, 0.13), "gate5_p": (2.0, 0.13), "s6_n": (4.0, 1.0),
+             "s6_p": (4.0, 0.3)})
 OUTPUT = {"n": [mos("n", SIZE["in5_n"], ["z"], ["za", "vss"]),
-                mos("n", SIZE["mirror5_n"], ["ga", "ga"], ["ga", "vss", "out"]),
+                mos("n", SIZE["mirror5_n"], ["ga"], ["ga", "vss"]),
+                mos("n", SIZE["mirror5o_n"], ["ga"], ["vss", "out"]),
                 mos("n", SIZE["gate5_n"], ["rst"], ["vss", "ga"]),
                 mos("n", SIZE["s6_n"], ["rst"], ["out", "park"])],
-          "p": [mos("p", SIZE["gate5_p"], ["rst"], ["vdd", "sp"]),
-                mos("p", SIZE["mirror5_p"], ["za"], ["za", "vdd"]),
-                mos("p", SIZE["mirror5m_p"], ["za"], ["vdd", "ga"]),
-                mos("p", SIZE["in5_p"], ["z"], ["sp", "out"]),
+          "p": [mos("p", SIZE["in5_p"], ["z"], ["sp", "out"]),
+                mos("p", SIZE["mirror5_p"], ["za", "za"], ["za", "vdd", "ga"]),
+                mos("p", SIZE["gate5_p"], ["rst"], ["vdd", "sp"]),
                 mos("p", SIZE["s6_p"], ["rst_b"], ["out", "park"])]}
 
 # floorplan, bottom to top

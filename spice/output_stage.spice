@@ -6,17 +6,18 @@
 * (gm/Id about 10 /V at fast_hot against 5), which holds the gain at 25% output within about 4 dB
 * of mid-supply.
 XMN5 za z vss vss sg13_lv_nmos w=0.15u l=3.1u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long channel, little gate area on z; sets the hold crossover with XMP5
-XMP5 out z sp vdd sg13_lv_pmos w=0.56u l=1u as=0.1904p ad=0.1904p ps=1.8u pd=1.8u $ drives the output directly, trips near AGND with XMN5; 0.7 of its first width for the hold loop's margin
+XMP5 out z sp vdd sg13_lv_pmos w=0.64u l=1u as=0.2176p ad=0.2176p ps=1.96u pd=1.96u $ drives the output directly; 0.8 of the width that trips with XMN5 near AGND, for the hold loop's margin
 
-* pull-down mirrors, XMN7 with XMN5O matched, XMP7M at 0.7 of XMP7
-* Both output currents are 0.7 of the earlier sizing's, so the hold crossover falls by 0.7 at every
-* corner while the gain and the balance of z stay. Keep the ratio in the PMOS mirror. Taken in the
-* NMOS pair instead, XMP5's narrow-width shift is not matched and the offset moves by 0.6 mV at the
-* fs corners.
+* pull-down mirrors, XMP7 with XMP7M matched, XMN5O at 0.8 of XMN7
+* Both output currents are 0.8 of those at which XMN5 and a 0.8 um XMP5 balance, so z rests where
+* I6' carries nothing and the hold crossover falls by 0.8 at every corner, which keeps the hold
+* loop's margin at the set-side full-scale code. The ratio sits in the NMOS pair, whose row has room
+* for a second strip. XMP5's narrow-width shift is then not matched, which moves the offset at x by
+* about -0.3 mV at the fs crossings.
 XMP7 za za vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 um2 for matching, which sets the spread of the hold crossover
-XMP7M ga za vdd vdd sg13_lv_pmos w=0.7u l=1u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ 0.7 of XMP7, as XMP5 is of its first width
-XMN7 ga ga vss vss sg13_lv_nmos w=0.35u l=2.5u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ equal to XMN5O
-XMN5O out ga vss vss sg13_lv_nmos w=0.35u l=2.5u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ gate near 0.3 V at every corner; long for output resistance, small to keep the pole at ga fast
+XMP7M ga za vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to XMP7
+XMN7 ga ga vss vss sg13_lv_nmos w=0.5u l=2.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ gate near 0.3 V at every corner; small to keep the pole at ga fast
+XMN5O out ga vss vss sg13_lv_nmos w=0.4u l=2.5u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ 0.8 of XMN7, as XMP5 is of the width that balances; long for output resistance
 
 * output devices off in track
 * With both off, S6 alone parks the load, and z rests wherever the first stage puts it.

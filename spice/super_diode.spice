@@ -37,11 +37,11 @@ XMN6 a a vss vss sg13_lv_nmos w=0.38u l=1.5u as=0.129p ad=0.129p ps=1.44u pd=1.4
 XMP6 a a vdd vdd sg13_lv_pmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ short channel, little gate area on a
 
 * I6' from the output stage's input devices
-* I6' is sized as two of XMN5 and XMP5 in parallel, so it carries no current where the output stage
-* balances, and z rests there with x at AGND. The balance point then reaches x only through the
-* output conductances on z, not through I6'.
+* I6' is sized as two of XMN5 and two of the 0.8 um PMOS that balances it, the ratio at which the
+* output stage balances, so it carries no current there and z rests there with x at AGND. The
+* balance point then reaches x only through the output conductances on z, not through I6'.
 XMN6R z z loadn vss sg13_lv_nmos w=0.3u l=3.1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ twice XMN5 in one finger, about 1/7 of I1's NMOS current
-XMP6R z z loadp vdd sg13_lv_pmos w=1.6u l=1u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ twice XMP5, one finger for the width of the PMOS row
+XMP6R z z loadp vdd sg13_lv_pmos w=1.6u l=1u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ twice the PMOS that balances XMN5, one finger for the width of the PMOS row
 
 * I6's idle current on z
 * Where I6 trips off AGND, as at the skewed corners, its idle current at AGND has nothing to match
