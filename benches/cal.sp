@@ -131,6 +131,7 @@ end
 let gate_settle_pct = 0
 let decision_time_ns = 0
 let decision_slack_ns = 1e3
+let undecided_trials = 0
 let latch_split = abs(v(xdut.xcmp.outp) - v(xdut.xcmp.outm))
 let threshold_trials = 0
 let decision_errors = 0
@@ -169,16 +170,24 @@ while trial < 6
   end
 
   * decision time from the strobe to the latch's outputs split by half the supply, and what is left before phi1
+  * An input that lies within a fraction of a millivolt of the threshold at the strobe can hold the
+  * latch balanced through the whole gap, and the logic then keeps the previous decision. Such a trial
+  * leaves t_split unmeasured, so it is counted apart and left out of the times.
   meas tran t_clock when v(xdut.cmp_clk)=$&half rise=1 td=$&t_gap
-  meas tran t_split when latch_split=$&half rise=1 td=$&t_gap
   meas tran t_phi1 when v(phi1)=$&half rise=1 td=$&t_gap
-  let decision_ns = 1e9*(t_split - t_clock)
-  let slack_ns = 1e9*(t_phi1 - t_split)
-  if decision_ns > decision_time_ns
-    let decision_time_ns = decision_ns
-  end
-  if slack_ns < decision_slack_ns
-    let decision_slack_ns = slack_ns
+  let t_split = 0
+  meas tran t_split when latch_split=$&half rise=1 td=$&t_gap
+  if t_split > t_clock
+    let decision_ns = 1e9*(t_split - t_clock)
+    let slack_ns = 1e9*(t_phi1 - t_split)
+    if decision_ns > decision_time_ns
+      let decision_time_ns = decision_ns
+    end
+    if slack_ns < decision_slack_ns
+      let decision_slack_ns = slack_ns
+    end
+  else
+    let undecided_trials = undecided_trials + 1
   end
   meas tran tap_high find v(xdut.xota.trim_hi) at=$&t_strobe
   meas tran tap_low find v(xdut.xota.trim_lo) at=$&t_strobe
@@ -211,9 +220,14 @@ while trial < 6
   let trial = trial + 1
 end
 
+if undecided_trials = trial
+  echo "cal: no trial's latch decided within the gap, so no decision time"
+  let decision_time_ns = -1
+  let decision_slack_ns = -1
+end
 print cycles trim_code offset_signed_mv offset_mv held_error_mv power_uw
 print dac_share_pct agnd_excursion_mv x_excursion_mv gate_settle_pct threshold_trials decision_errors
-print decision_time_ns decision_slack_ns
+print decision_time_ns decision_slack_ns undecided_trials
 if threshold_trials > 1
   let slope = (threshold_trials*sum_ey - sum_e*sum_y)/(threshold_trials*sum_ee - sum_e*sum_e)
   let x_threshold_mv = -1000*(sum_y - slope*sum_e)/(threshold_trials*slope)

@@ -15,7 +15,8 @@ PICTURE = ROOT / "doc" / "mismatch.png"
 CORNERS = ["typical", "slow_cold", "fast_hot"]
 SAMPLES = 32
 LIMIT_MV = 2.0
-FIGURES = ["offset_signed_mv", "offset_mv", "gate_settle_pct", "x_threshold_mv", "decision_errors"]
+FIGURES = ["offset_signed_mv", "offset_mv", "gate_settle_pct", "x_threshold_mv", "decision_errors",
+           "decision_time_ns", "undecided_trials"]
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -111,17 +112,21 @@ def main():
         lines.append(f"| {corner} | {row['count']} | {row['worst_mv']:.2f} | {row['mean_mv']:+.2f} | "
                      f"{row['sigma_mv']:.2f} | {row['least_mv']:+.2f} to {row['greatest_mv']:+.2f} | "
                      f"{row['over_limit']} | {row['failed']} |")
-    lines += ["", "Worst figures of the mends over every draw that ran:", "",
-              "| Corner | Unit gate settling at a strobe (% of a step) | Decision threshold at x (mV) | Wrong decisions |",
-              "|---|---|---|---|"]
+    lines += ["", "Worst figures of the calibration's own checks over every draw that ran:", "",
+              "| Corner | Unit gate settling at a strobe (% of a step) | Decision threshold at x (mV) | Wrong decisions "
+              "| Longest decision (ns) | Trials left undecided |",
+              "|---|---|---|---|---|---|"]
     for corner in CORNERS:
         ran = [draw for draw in results[corner] if draw is not None]
         settle = max(draw.get("gate_settle_pct", math.nan) for draw in ran)
         threshold = max((abs(draw["x_threshold_mv"]) for draw in ran if "x_threshold_mv" in draw), default=math.nan)
         wrong = sum(draw.get("decision_errors", 0) for draw in ran)
-        lines.append(f"| {corner} | {settle:.2f} | {threshold:.2f} | {wrong:g} |")
+        longest = max(draw.get("decision_time_ns", math.nan) for draw in ran)
+        undecided = sum(draw.get("undecided_trials", 0) for draw in ran)
+        lines.append(f"| {corner} | {settle:.2f} | {threshold:.2f} | {wrong:g} | {longest:.0f} | {undecided:g} |")
     lines += ["", "The gate figure compares each unit gate with the tap that it is switched to at the strobe, so the",
-              "string's own mismatch does not count as settling error.", "",
+              "string's own mismatch does not count as settling error. A trial is left undecided when the",
+              "comparator's latch stays balanced until phi1 rises, and the logic then keeps the previous decision.", "",
               "![Held offset after calibration over the mismatch draws](mismatch.png)", ""]
     DOC.write_text("\n".join(lines))
     print(f"mismatch: wrote {DOC.relative_to(ROOT)}", flush=True)

@@ -63,7 +63,7 @@ def header(corner, mismatch=False):
         f".lib {models}/cornerCAP.lib {_CORNER_SECTIONS['cap'][cap]}{suffix}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
-        ".options method=gear reltol=1e-4",
+        ".options method=gear reltol=1e-4 chgtol=1e-13",
     ])
 
 

@@ -14,8 +14,13 @@ d_cosim logic) ngspice lowers the truncation tolerance trtol from 7 to 1 for the
 ("Reducing trtol to 1 for xspice 'A' devices" in every run log). The control variable xtrtol sets
 it back, and nothing in the bridges or the logic needs the tighter value, because their outputs
 are digital events. The option trtol on a .options line has no effect there, and neither had
-itl4. A reltol of 1e-3 would have saved as much, but the configurations keep 1e-4 for the
-convergence failure on agnd (Timestep too small on agnd at a clock edge).
+itl4. The rest of the cut at the edges came from the charge tolerance. The configurations run reltol at
+1e-4 against the convergence failure on agnd (Timestep too small on agnd at a clock edge), and
+ngspice bounds the truncation error of a node's charge by reltol times the larger of that charge and
+chgtol. On the small nodes of the logic and the switches that floor was therefore ten times below
+ngspice's default. chgtol 1e-13 restores the default floor (reltol times chgtol at 1e-17 C) and
+leaves the Newton tolerance alone. A reltol of 1e-3 would have saved as much, but it loosens the
+Newton tolerance that the agnd failure needs.
 
 On a 90 us cut of the cal deck at typical (the first seven clocked cycles), ngspice reported:
 
@@ -25,8 +30,9 @@ On a 90 us cut of the cal deck at typical (the first seven clocked cycles), ngsp
 | `.options trtol=70` | 7,930 | 33,461 |
 | `.tran 200n` | 6,770 | 31,545 |
 | `set xtrtol=7` | 4,935 | 21,961 |
-| `set xtrtol=7` and `.tran 200n` (taken) | 3,713 | 19,549 |
+| `set xtrtol=7` and `.tran 200n` | 3,713 | 19,549 |
 | `set xtrtol=7` and `.tran 1u` | 3,470 | 19,240 |
+| `set xtrtol=7`, `.tran 200n` and chgtol 1e-13 (taken) | 1,785 | 11,770 |
 
 ## Changes
 
@@ -39,6 +45,9 @@ On a 90 us cut of the cal deck at typical (the first seven clocked cycles), ngsp
   corner, while a 50 ns ceiling moved fast_hot by one grid point.
 - diode_loop, hold_loop and the model bench's track run: no `op` before an AC sweep, which computes
   its own operating point. diode_loop sweeps 10 kHz to 1 GHz at 20 points a decade.
+- Every configuration: chgtol 1e-13 beside reltol 1e-4. It halved the user time of the cal, thd,
+  linearity and startup runs at the three corners (38.0 against 19.0 CPU-minutes for the twelve
+  runs on 8 cores).
 
 ## Figures before and after
 
@@ -60,3 +69,19 @@ benches of that commit and the second with the shortened ones.
 Every figure moved by less than a tenth of its margin. The cal bench's 8 draws at fast_hot
 (`--samples 8`) gave the same trim code on every draw, and the held offset moved by at most
 0.0011 mV.
+
+The charge tolerance was changed after the core's redesign, so it was compared on the redesigned
+core (commit 7ea7d21, extracted core and the other blocks' schematics), with the same command and
+with and without chgtol 1e-13:
+
+| Figure | typical | slow_cold | fast_hot | Margin to the limit, least |
+|---|---|---|---|---|
+| cal offset_signed_mv | 0.4623 / 0.4593 | -0.3541 / -0.3543 | 0.0910 / 0.0959 | 1.54 mV |
+| cal held_error_mv | 1.6441 / 1.6419 | 1.1272 / 1.1265 | 2.8287 / 2.8327 | 4.67 mV |
+| cal power_uw | 23.690 / 23.689 | 3.9925 / 3.9916 | 77.037 / 77.032 | 16.3 uW at typical |
+| cal decision_time_ns | 6.9 / 6.9 | 66.5 / 69.5 | 2.64 / 2.67 | no limit |
+| thd thd_dbc | -70.675 / -70.743 | -54.925 / -54.926 | -55.635 / -55.642 | 14.9 dB |
+| linearity slope | 0.996017 / 0.996006 | 0.996944 / 0.996946 | 0.992909 / 0.992911 | 0.0079 |
+| startup settle_us | 1.35 / 1.35 | 2.35 / 2.35 | 1.85 / 1.85 | 47.7 us |
+
+Every trim code stayed the same, and every figure moved by less than a tenth of its margin.
