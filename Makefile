@@ -67,7 +67,7 @@ cosim-smoke: rtl
 	mkdir -p build/logic
 	cd build/logic && ngspice -b ../../benches/cosim_smoke.sp
 
-# cal bench on 32 fixed-seed draws at each corner, recorded in doc/mismatch.md
+# cal bench on 32 fixed-seed draws at each corner, hold loop and trim margin on 16, recorded in doc/mismatch.md
 mismatch: setup rtl layout
 	$(PYTHON) -m kettle_trim.mismatch
 

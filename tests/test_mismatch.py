@@ -60,3 +60,27 @@ def test_no_draw_fails():
     print("mismatch: a corner with no figure at all is refused")
     with pytest.raises(ValueError):
         mismatch.summarise([None, None])
+
+
+def test_least_names_its_draw_in_both_orders():
+    print("mismatch: the least margin comes with its draw number, in either order")
+    draws = [{"pm_deg": 55.0}, None, {"pm_deg": 48.5}, {"pm_deg": 61.0}]
+    assert mismatch.least(draws, "pm_deg") == (48.5, 3)
+    assert mismatch.least(draws[::-1], "pm_deg") == (48.5, 2)
+
+
+def test_least_of_no_draw_fails():
+    print("mismatch: a figure that no draw gave is refused")
+    with pytest.raises(ValueError):
+        mismatch.least([None, None], "pm_deg")
+
+
+def test_named_figures_must_all_be_printed(tmp_path):
+    print("mismatch: a hold-loop run that lost one of its codes is refused")
+    log = write(tmp_path / "run.log", ["pm_deg = 52.1", "pm_code0_deg = 60.2", "pm_plus31_deg = 52.1"])
+    with pytest.raises(ValueError, match="pm_minus31_deg"):
+        mismatch.named(log, mismatch.HOLD_FIGURES, mismatch.HOLD_FIGURES)
+    found = mismatch.named(write(tmp_path / "full.log", ["pm_deg = 52.1", "pm_code0_deg = 60.2",
+                                                          "pm_plus31_deg = 52.1", "pm_minus31_deg = 63.0"]),
+                           mismatch.HOLD_FIGURES, mismatch.HOLD_FIGURES)
+    assert found["pm_minus31_deg"] == pytest.approx(63.0)
