@@ -52,6 +52,8 @@ idiode 0 b dc 0 ac 0
 vhold ota vout dc 0 ac 0
 ihold 0 vout dc 0 ac 0
 
+* KLU, which halves the time of the operating points and AC sweeps here
+.options klu
 .control
 op
 let supply = v(vdd)

@@ -50,6 +50,8 @@ rdc servo x 10g
 vprobe ota vout dc 0 ac 0
 iprobe 0 vout dc 0 ac 0
 
+* KLU, which halves the time of the operating points and AC sweeps here
+.options klu
 .control
 op
 let supply = v(vdd)

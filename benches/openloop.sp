@@ -20,6 +20,8 @@ lservo shifted inm 1e9
 cin inm stim 1
 vstim stim 0 dc 0 ac 1
 
+* KLU, which halves the time of the operating points and AC sweeps here
+.options klu
 .control
 
 * mid-supply output

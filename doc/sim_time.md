@@ -45,6 +45,9 @@ On a 90 us cut of the cal deck at typical (the first seven clocked cycles), ngsp
   corner, while a 50 ns ceiling moved fast_hot by one grid point.
 - diode_loop, hold_loop and the model bench's track run: no `op` before an AC sweep, which computes
   its own operating point. diode_loop sweeps 10 kHz to 1 GHz at 20 points a decade.
+- diode_loop, hold_loop and openloop: KLU, which halved their time with the same figures to the
+  last printed digit. The trim bench keeps the default solver, because with KLU its servoed
+  operating points at the full-scale codes failed to converge and fell back to wrong states.
 - Every configuration: chgtol 1e-13 beside reltol 1e-4. It halved the user time of the cal, thd,
   linearity and startup runs at the three corners (38.0 against 19.0 CPU-minutes for the twelve
   runs on 8 cores).
