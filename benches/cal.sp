@@ -53,10 +53,9 @@ save vout vin agnd agnd_src decision phi1 xdut.cmp_clk xdut.xcmp.outp xdut.xcmp.
 + xdut.xota.trim_g4 xdut.xota.trim_g3 xdut.xota.trim_g2 xdut.xota.trim_g1 xdut.xota.trim_g0
 + xdut.xota.trim_ga4 xdut.xota.trim_ga3 xdut.xota.trim_ga2 xdut.xota.trim_ga1 xdut.xota.trim_ga0
 
-* keep ngspice's own truncation tolerance
-* With any XSPICE device in the circuit ngspice cuts trtol from 7 to 1 for the whole circuit, which
-* halved the time step at every clock edge. The bridges and the logic need no such cut.
-set xtrtol=7
+* truncation tolerance left at 1, where ngspice sets it for the XSPICE bridges and logic
+* Loosened to 7 or 4 with chgtol 1e-13 it saved a quarter of the run's time, but 4 and 6 of 99 runs
+* stopped with timestep too small at a phase edge; each of those ten runs to the end at 1.
 run
 
 * cycle count from release
@@ -172,12 +171,18 @@ while trial < 6
   * decision time from the strobe to the latch's outputs split by half the supply, and what is left before phi1
   * An input that lies within a fraction of a millivolt of the threshold at the strobe can hold the
   * latch balanced through the whole gap, and the logic then keeps the previous decision. Such a trial
-  * leaves t_split unmeasured, so it is counted apart and left out of the times.
+  * splits the latch only at a later strobe or never, so it is counted apart and left out of the times.
   meas tran t_clock when v(xdut.cmp_clk)=$&half rise=1 td=$&t_gap
   meas tran t_phi1 when v(phi1)=$&half rise=1 td=$&t_gap
   let t_split = 0
   meas tran t_split when latch_split=$&half rise=1 td=$&t_gap
+  let decided = 0
   if t_split > t_clock
+    if t_split < t_phi1
+      let decided = 1
+    end
+  end
+  if decided
     let decision_ns = 1e9*(t_split - t_clock)
     let slack_ns = 1e9*(t_phi1 - t_split)
     if decision_ns > decision_time_ns

@@ -8,13 +8,18 @@ ragnd mid agnd 1k
 XCAGND agnd 0 cap_cmim w=115.3u l=115.3u $ 20 pF of on-chip AGND decoupling
 
 * code from static sources, reset switches open
+* Each magnitude bit and the half unit follow the ramp when their gain is 1, so a code is reached by a
+* DC sweep of the ramp from code 0, each point starting from the last. A cold operating point at a
+* full-scale code failed every stepping method on some draws at slow_cold, and ngspice's fallback
+* transient then settled in a wrong state with the output near a rail.
 vsign sign 0 0
-vmag4 mag4 0 0
-vmag3 mag3 0 0
-vmag2 mag2 0 0
-vmag1 mag1 0 0
-vmag0 mag0 0 0
-vround round 0 0
+vramp ramp 0 0
+emag4 mag4 0 ramp 0 0
+emag3 mag3 0 ramp 0 0
+emag2 mag2 0 ramp 0 0
+emag1 mag1 0 ramp 0 0
+emag0 mag0 0 ramp 0 0
+eround round 0 ramp 0 0
 vtrim vdd vddt 0 $ the trim DAC supply, apart so that its current can be read
 xdut inm agnd agnd out b b vdd 0 vdd sign mag4 mag3 mag2 mag1 mag0 round vdd vddt 0 ota_core
 Xcload out 0 cap_cmim w=36.46u l=36.46u
@@ -25,15 +30,17 @@ eservo servo 0 out agnd 1
 eshift shifted agnd servo 0 1
 lservo shifted inm 1e9
 
-* start every operating point from the balanced state
-* Without it, code 15 on the set side at slow_cold fails every stepping method and ngspice's fallback
-* transient leaves the output at a rail.
+* start each cold operating point at code 0, the first point of every sweep, from the balanced state
+* Without it, a cold operating point at code 15 on the set side at slow_cold failed every stepping
+* method and ngspice's fallback transient left the output at a rail.
 .nodeset v(out)={vdd/2} v(inm)={vdd/2} v(b)={vdd/2}
 
 .control
 op
 let supply = v(vdd)
 set high = $&supply
+let ramp_step = supply/16
+set ramp_step = $&ramp_step
 let offset = v(inm) - v(agnd)
 let offset_mv = 1000*offset
 set offset_mv = $&offset_mv
@@ -51,47 +58,53 @@ foreach sign 1 0
     set side = set
   end
   foreach bit 0 1 2 3 4
-    alter vmag{$bit} dc = $high
-    op
-    let shift_mv = 1000*(v(inm) - v(agnd)) - $offset_mv
+    alter emag{$bit} gain = 1
+    dc vramp 0 $high $ramp_step
+    let last = length(v(inm)) - 1
+    let shift_mv = 1000*(v(inm)[last] - v(agnd)[last]) - $offset_mv
     echo "bit{$bit}_{$side}_mv = $&shift_mv"
     set bit{$bit}_{$side} = $&shift_mv
-    alter vmag{$bit} dc = 0
+    alter emag{$bit} gain = 0
   end
 
   * code 15, for the step into the MSB
   foreach bit 0 1 2 3
-    alter vmag{$bit} dc = $high
+    alter emag{$bit} gain = 1
   end
-  op
-  let shift_mv = 1000*(v(inm) - v(agnd)) - $offset_mv
+  dc vramp 0 $high $ramp_step
+  let last = length(v(inm)) - 1
+  let shift_mv = 1000*(v(inm)[last] - v(agnd)[last]) - $offset_mv
   set below_msb_{$side}_mv = $&shift_mv
   foreach bit 0 1 2 3
-    alter vmag{$bit} dc = 0
+    alter emag{$bit} gain = 0
   end
 end
 
 * half unit alone, sign set and clear
-alter vround dc = $high
+alter eround gain = 1
 alter vsign dc = $high
-op
-let shift_mv = 1000*(v(inm) - v(agnd)) - $offset_mv
+dc vramp 0 $high $ramp_step
+let last = length(v(inm)) - 1
+let shift_mv = 1000*(v(inm)[last] - v(agnd)[last]) - $offset_mv
 echo "half_set_mv = $&shift_mv"
 alter vsign dc = 0
-op
-let shift_mv = 1000*(v(inm) - v(agnd)) - $offset_mv
+dc vramp 0 $high $ramp_step
+let last = length(v(inm)) - 1
+let shift_mv = 1000*(v(inm)[last] - v(agnd)[last]) - $offset_mv
 echo "half_clear_mv = $&shift_mv"
 
-* full scale with the half unit, sign clear then set
+* full scale with the half unit, sign clear then set, each swept from code 0
 foreach bit 0 1 2 3 4
-  alter vmag{$bit} dc = $high
+  alter emag{$bit} gain = 1
 end
-op
-let full_clear_mv = 1000*(v(inm) - v(agnd)) - $offset_mv
+dc vramp 0 $high $ramp_step
+let last = length(v(inm)) - 1
+let full_clear_mv = 1000*(v(inm)[last] - v(agnd)[last]) - $offset_mv
 set full_clear_mv = $&full_clear_mv
 alter vsign dc = $high
-op
-let full_set_mv = 1000*(v(inm) - v(agnd)) - $offset_mv
+dc vramp 0 $high $ramp_step
+let last = length(v(inm)) - 1
+let full_set_mv = 1000*(v(inm)[last] - v(agnd)[last]) - $offset_mv
 set full_set_mv = $&full_set_mv
 
 * range is the smaller reach from code 0, step its mean over 31.5 units

@@ -19,8 +19,8 @@ The cell is a stack of device rows, from the bottom:
 | 5 | The trim units on z, 32 inverter columns with a dummy column at each end |
 | 6 | Their twin units on a, in the same plan |
 | 7 | NMOS of the core: the aux amplifier and I6 on the a side of the I2 and I1 strips, I6' and its switch on the z side |
-| 8 | PMOS of the core in the same order, then the PMOS and mirrors of the output stage |
-| 9 | The reference string (32 rhigh units of 0.5 by 16.9 um with a shorted dummy at each end), the park resistor (two such units) and the NMOS of the output stage |
+| 8 | PMOS of the core in the same order, then the PMOS of the copy of I6 on z, then the PMOS and mirrors of the output stage |
+| 9 | The reference string (32 rhigh units of 0.5 by 16.9 um with a shorted dummy at each end), the park resistor (two such units), the NMOS of the copy of I6 on z and the NMOS of the output stage, with the output mirror's two unequal devices in strips of their own |
 
 Each trim unit is drawn as an inverter column, the long NMOS (0.15/9.6 um) below and the PMOS
 (0.25/1 um) above, with one poly joining the gates and the drains meeting on a Metal1 bar that
@@ -48,10 +48,11 @@ in the top cell.
 
 ## Size
 
-The cell measures 58.25 um by 110.13 um, which signoff reports as ota_core.area_um2 = 6415.1 um2
-(`signoff run signoff/ota_core.toml` on the redrawn core, before the clean-clone CI run, which
-repeats it). That is 13% less than the 7405.5 um2 of the first drawn core, against an aim of
-4,000 um2. The aim was set for a DAC with one bank of units and one selector switch a bit. The
+The cell measures 58.25 um by 109.29 um, which signoff reports as ota_core.area_um2 = 6366.1 um2
+(`signoff run signoff/ota_core.toml` on commit 7ea7d21, which the clean-clone CI run repeats). That
+is 14% less than the 7405.5 um2 of the first drawn core, against an aim of 4,000 um2. The copy of I6
+on z was placed where it costs no routing track, its PMOS at the end of the core's part of row 8
+and its NMOS in row 9, where the output stage's NMOS leave room. The aim was set for a DAC with one bank of units and one selector switch a bit. The
 two-bank DAC has 64 long units and six switches and a decoder for each bit, and their wiring
 channels take about half of the height.
 
@@ -77,9 +78,9 @@ signoff ties to ground through 1e15 ohm.
 | LVS, signoff (Magic and netgen) | match |
 | LVS, the kit's KLayout deck (`make kit-lvs`, also in `make test`) | match |
 | Planted layout fault input_pair_gates_abab (ABAB gate order in the input quad) | caught by the LVS |
-| LU.b and wide-metal spacing, own measurement (`make rules`) | farthest N+ 11.04 um from a substrate tie against 20 um; no line wide enough to trigger a wide-metal rule |
+| LU.b and wide-metal spacing, own measurement (`make rules`) | farthest N+ 11.15 um from a substrate tie against 20 um; no line wide enough to trigger a wide-metal rule |
 
-The layout script prints its own estimate of the same tie distance (11.0 um for N+, 8.2 um for P+
+The layout script prints its own estimate of the same tie distance (11.1 um for N+, 8.2 um for P+
 to a well tie). The figures of the drawn core's rows at each corner are in the README, from the
 clean-clone CI run.
 
@@ -88,7 +89,8 @@ writes to build/kit_lvs/ota_core.cdl, because the deck reads no nested subcircui
 Note that run_lvs.py exits 0 on a mismatch too, so the script looks for the deck's match message
 instead.
 
-The extracted wire load is about 44 fF on a, 50 fF on z, 17 fF on b, 14 fF on n3 and 4 fF on bo
-(`signoff extract`, summed from the extracted netlist). The schematic carries no estimated wire
+The extracted capacitance, wiring and junctions together, is about 44 fF on a, 52 fF on z, 17 fF on
+b, 14 fF on n3 and 4 fF on bo (`signoff extract` on commit 7ea7d21, summed from the extracted
+netlist). The schematic carries no estimated wire
 load inside the core, because every bench simulates the extraction, and the super-diode loop's
 margin over mismatch is the figure that the load on a sets.

@@ -12,8 +12,9 @@ In the cal bench, between clock edges the step sat at the 50 ns ceiling of `.tra
 edges it was cut by ngspice itself: with any XSPICE device in the circuit (the bridges and the
 d_cosim logic) ngspice lowers the truncation tolerance trtol from 7 to 1 for the whole circuit
 ("Reducing trtol to 1 for xspice 'A' devices" in every run log). The control variable xtrtol sets
-it back, and nothing in the bridges or the logic needs the tighter value, because their outputs
-are digital events. The option trtol on a .options line has no effect there, and neither had
+it back, and the bridges and the logic themselves need no tighter value, because their outputs are
+digital events; but the looser tolerance let some runs fail at a phase edge (last item of the
+changes), so the cal bench keeps 1. The option trtol on a .options line has no effect there, and neither had
 itl4. The rest of the cut at the edges came from the charge tolerance. The configurations run reltol at
 1e-4 against the convergence failure on agnd (Timestep too small on agnd at a clock edge), and
 ngspice bounds the truncation error of a node's charge by reltol times the larger of that charge and
@@ -32,11 +33,14 @@ On a 90 us cut of the cal deck at typical (the first seven clocked cycles), ngsp
 | `set xtrtol=7` | 4,935 | 21,961 |
 | `set xtrtol=7` and `.tran 200n` | 3,713 | 19,549 |
 | `set xtrtol=7` and `.tran 1u` | 3,470 | 19,240 |
-| `set xtrtol=7`, `.tran 200n` and chgtol 1e-13 (taken) | 1,785 | 11,770 |
+| `set xtrtol=7`, `.tran 200n` and chgtol 1e-13 | 1,785 | 11,770 |
+| `set xtrtol=4`, `.tran 200n` and chgtol 1e-13 | not noted | 13,239 |
+| `set xtrtol=7`, `.tran 200n` and chgtol 3e-14 | not noted | 15,474 |
 
 ## Changes
 
-- cal: `set xtrtol=7` and a 200 ns step ceiling. The reset is released at the first phi1 edge,
+- cal: a 200 ns step ceiling, with the truncation tolerance at 1 where ngspice sets it for the
+  XSPICE devices (see the last item). The reset is released at the first phi1 edge,
   10 us after the supply ramp (the core settles within 2.4 us at slow_cold), and one cycle at AGND
   after calibration gives the offset and the power, so the run ends at 210 us in place of 230 us.
   The whole cal run at typical went from 100,772 to 53,333 Newton iterations.
@@ -51,6 +55,15 @@ On a 90 us cut of the cal deck at typical (the first seven clocked cycles), ngsp
 - Every configuration: chgtol 1e-13 beside reltol 1e-4. It halved the user time of the cal, thd,
   linearity and startup runs at the three corners (38.0 against 19.0 CPU-minutes for the twelve
   runs on 8 cores).
+- cal and `make run`: no xtrtol. The cal bench first set xtrtol 7 and then 4, which saved about a
+  quarter of its time (168.6 s of CPU against 224.6 s at 1 for typical draw 12, each alone on an idle
+  machine). With chgtol 1e-13 beside it, 4 of the 99 cal runs of `make mismatch` stopped with
+  timestep too small at a phase edge at xtrtol 7 (typical draw 12, slow_cold draw 18, fast_hot draws
+  5 and 26, and fast_hot draw 5 of a sign-off run too), and 6 others at xtrtol 4 (typical draw 1,
+  slow_cold draws 12, 14 and 26, fast_hot draws 6 and 17). Each of the ten ran to the end at 1. Slow_cold
+  draw 14, cut to its first 6 us with the same 200 ns ceiling, no longer failed at 5.59 us, so the failures move with any change to
+  the step sequence, and no setting short of the tighter tolerance was shown to hold on every draw
+  (see the note on timestep too small on agnd).
 
 ## Figures before and after
 

@@ -25,3 +25,24 @@ the steps ahead of an edge short enough for the iteration to start close to its 
 20 pF of on-chip AGND decoupling (cap_cmim) that the benches gained while this was traced stays,
 because an AGND net carries it, but it is no fix. The 96 draws of `make mismatch` ran before the
 option was set, and all of them ran to the end.
+
+## Again, with the longer steps
+
+The shorter sign-off runs (see the record of the sign-off simulations' time) set xtrtol 7 in the
+cal bench, where the XSPICE logic had cut the truncation tolerance to 1, and chgtol 1e-13 beside
+reltol 1e-4. Together the two stopped 4 of the 99 cal runs of `make mismatch` (typical draw 12,
+slow_cold draw 18, fast_hot draws 5 and 26) and fast_hot draw 5 of a sign-off run with timestep too
+small within a few nanoseconds of a phi2 edge, "trouble with node agnd" or "phi2". Each failing run,
+rerun alone from its own deck, ran to the end with xtrtol 4, with chgtol 3e-14, with no chgtol or with
+no xtrtol; itl4 30 did not help. xtrtol 4 was taken, and the next `make mismatch` stopped 6 other
+runs the same way (typical draw 1, slow_cold draws 12, 14 and 26, fast_hot draws 6 and 17), one of
+them during the supply ramp at 5.59 us.
+
+Cause: the same Newton failure at a busy edge as above. A longer truncation tolerance lets the step
+that reaches an edge grow, and which run meets a failing step then depends on the whole step
+sequence: slow_cold draw 14, cut to its first 6 us with the same 200 ns ceiling, no longer failed at
+5.59 us.
+
+Fix: the cal bench and `make run` set no xtrtol, so the tolerance stays at 1 where ngspice puts it
+for XSPICE devices, and chgtol 1e-13 stays. All ten failing runs ran to the end that way, at about
+1.33 times the CPU time of xtrtol 4 (224.6 s against 168.6 s for typical draw 12 alone).
