@@ -54,8 +54,10 @@ save vout vin agnd agnd_src decision phi1 xdut.cmp_clk xdut.xcmp.outp xdut.xcmp.
 + xdut.xota.trim_ga4 xdut.xota.trim_ga3 xdut.xota.trim_ga2 xdut.xota.trim_ga1 xdut.xota.trim_ga0
 
 * truncation tolerance left at 1, where ngspice sets it for the XSPICE bridges and logic
-* Loosened to 7 or 4 with chgtol 1e-13 it saved a quarter of the run's time, but 4 and 6 of 99 runs
-* stopped with timestep too small at a phase edge; each of those ten runs to the end at 1.
+* At xtrtol 7 and 4 (with chgtol 1e-13) 4 and 6 of 99 runs stopped with timestep too small at a
+* phase edge. At 1, 1 of 27 runs of a sign-off run did, and each of the other ten ran to the end.
+* With ngspice's own chgtol of 1e-14 all 96 draws of the earlier core ran whole, but on this core
+* that takes about 2.7 times as long.
 run
 
 * cycle count from release

@@ -5,6 +5,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -253,6 +254,7 @@ def main():
                         help="draws of the comparator, the first of the transistor draws")
     parser.add_argument("--model-draws", type=int, default=10000, help="model draws for the offset yield")
     parser.add_argument("--long", action="store_true", help="finer amplitude and frequency sweeps")
+    parser.add_argument("--jobs", type=int, default=4, help="simulations run side by side, one ngspice thread each")
     arguments = parser.parse_args()
     check_counts(arguments.draws, arguments.model_draws)
     if not 2 <= arguments.comparator_draws <= arguments.draws:
@@ -269,49 +271,60 @@ def main():
         log(f"simulating {name} ({where})")
         return simulate(name, assemble(DECKS[name], deck_header, netlist, params), runs / where)
 
-    # Fit the stage at the corner
-    static = run("static")
-    levels, inputs = static_transfer(static, "static")
-    ac = figures(static, ["gain_db", "gbw_mhz"], "static")
+    # Every deck is independent of the others, so they run side by side, each in its own folder
+    # and one ngspice thread each, the transistor THD run first because it is the longest.
     width, length = sampling_capacitor(netlist)
-    hold = figures(run("hold_cap", params={"cs_w": width, "cs_l": length}),
-                   ["cs", "x_re", "x_im", "out_re", "out_im"], "hold_cap")
-    cp, cp_imaginary = parasitic_capacitance(hold, hold["cs"])
-    stage_run = figures(run("stage"), ["held_agnd", "in_agnd", "held_high", "in_high", "held_low", "in_low",
-                                       "slew_v_per_us"], "stage")
-    track_levels, track_tau = track_constant(run("track"), "track")
-    noise = figures(run("noise"), ["ota_noise_uv_rms", "ota_noise_above_10k_uv_rms"], "noise")
-    stage = model.Stage(vdd=vdd, agnd=vdd / 2, temp_c=temp, levels=levels, inputs=inputs, cs=hold["cs"], cp=cp,
-                        gbw_hz=ac["gbw_mhz"] * 1e6, dc_gain=10 ** (ac["gain_db"] / 20),
-                        slew_v_per_s=stage_run["slew_v_per_us"] * 1e6,
-                        ota_noise_rms=noise["ota_noise_above_10k_uv_rms"] / 1e6,
-                        track_levels=track_levels, track_tau=track_tau)
-    held = stage_run["held_agnd"]
-    stage.hold_offset = held - stage_run["in_agnd"] - (1 + stage.cp / stage.cs) * float(model.ota_input(stage, held))
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        submit = lambda *args, **keywords: pool.submit(run, *args, **keywords)
+        thd_run = submit("thd")
+        nominal = {name: submit(name) for name in ("static", "stage", "track", "noise", "trim", "comparator")}
+        hold_run = submit("hold_cap", params={"cs_w": width, "cs_l": length})
+        draw_runs = []
+        for seed in range(1, arguments.draws + 1):
+            seeded = mismatch_header(header, seed)
+            comparator_run = submit("comparator", seeded, f"draw_{seed}") if seed <= arguments.comparator_draws else None
+            draw_runs.append((seed, submit("trim", seeded, f"draw_{seed}"), comparator_run))
 
-    # Compare THD with the transistors on the thd bench's record
-    run("thd")
-    transistor = read_samples(runs / "nominal" / "held.txt", count=THD_SAMPLES)
-    thd_transistor = thd_dbc(transistor, fundamental_bin=1)
-    thd_model = model.thd(stage)
-    log(f"THD {thd_model:.2f} dBc from the model, {thd_transistor:.2f} dBc from the transistors")
+        # Fit the stage at the corner
+        static = nominal["static"].result()
+        levels, inputs = static_transfer(static, "static")
+        ac = figures(static, ["gain_db", "gbw_mhz"], "static")
+        hold = figures(hold_run.result(), ["cs", "x_re", "x_im", "out_re", "out_im"], "hold_cap")
+        cp, cp_imaginary = parasitic_capacitance(hold, hold["cs"])
+        stage_run = figures(nominal["stage"].result(), ["held_agnd", "in_agnd", "held_high", "in_high", "held_low",
+                                                        "in_low", "slew_v_per_us"], "stage")
+        track_levels, track_tau = track_constant(nominal["track"].result(), "track")
+        noise = figures(nominal["noise"].result(), ["ota_noise_uv_rms", "ota_noise_above_10k_uv_rms"], "noise")
+        stage = model.Stage(vdd=vdd, agnd=vdd / 2, temp_c=temp, levels=levels, inputs=inputs, cs=hold["cs"], cp=cp,
+                            gbw_hz=ac["gbw_mhz"] * 1e6, dc_gain=10 ** (ac["gain_db"] / 20),
+                            slew_v_per_s=stage_run["slew_v_per_us"] * 1e6,
+                            ota_noise_rms=noise["ota_noise_above_10k_uv_rms"] / 1e6,
+                            track_levels=track_levels, track_tau=track_tau)
+        held = stage_run["held_agnd"]
+        stage.hold_offset = held - stage_run["in_agnd"] - (1 + stage.cp / stage.cs) * float(model.ota_input(stage, held))
 
-    # Fit the trim law, then the spreads from the fixed-seed draws
-    nominal_trim = trim_record(run("trim"), "trim")
-    curvature, unit_set, unit_clear, fit_error_mv = fit_curvature(nominal_trim)
-    comparator = figures(run("comparator"), ["offset_mv"], "comparator")["offset_mv"] / 1e3
-    gain = model.integration_gain(stage)
-    draws = []
-    untrimmed = []
-    comparators = []
-    for seed in range(1, arguments.draws + 1):
-        seeded = mismatch_header(header, seed)
-        record = trim_record(run("trim", seeded, f"draw_{seed}"), f"trim draw {seed}")
-        draws.append(linear_draw(record, curvature))
-        untrimmed.append(record["offset"])
-        if seed <= arguments.comparator_draws:
-            offset = figures(run("comparator", seeded, f"draw_{seed}"), ["offset_mv"], f"comparator draw {seed}")
-            comparators.append({"comparator": offset["offset_mv"] / 1e3})
+        # Compare THD with the transistors on the thd bench's record
+        thd_run.result()
+        transistor = read_samples(runs / "nominal" / "held.txt", count=THD_SAMPLES)
+        thd_transistor = thd_dbc(transistor, fundamental_bin=1)
+        thd_model = model.thd(stage)
+        log(f"THD {thd_model:.2f} dBc from the model, {thd_transistor:.2f} dBc from the transistors")
+
+        # Fit the trim law, then the spreads from the fixed-seed draws
+        nominal_trim = trim_record(nominal["trim"].result(), "trim")
+        curvature, unit_set, unit_clear, fit_error_mv = fit_curvature(nominal_trim)
+        comparator = figures(nominal["comparator"].result(), ["offset_mv"], "comparator")["offset_mv"] / 1e3
+        gain = model.integration_gain(stage)
+        draws = []
+        untrimmed = []
+        comparators = []
+        for seed, trim_run, comparator_run in draw_runs:
+            record = trim_record(trim_run.result(), f"trim draw {seed}")
+            draws.append(linear_draw(record, curvature))
+            untrimmed.append(record["offset"])
+            if comparator_run is not None:
+                offset = figures(comparator_run.result(), ["offset_mv"], f"comparator draw {seed}")
+                comparators.append({"comparator": offset["offset_mv"] / 1e3})
     spread = model.spread_of(draws) | model.spread_of(comparators)
     curve = model.Trim.from_shifts(nominal_trim["offset"], nominal_trim["bits_set"], nominal_trim["bits_clear"],
                                    nominal_trim["half_set"], nominal_trim["half_clear"], curvature)
