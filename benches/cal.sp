@@ -45,6 +45,8 @@ Xdut vdd 0 vin vout agnd phi1 phi2 sign mag4 mag3 mag2 mag1 mag0 round cal cal_i
 Xcload vout 0 cap_cmim w=36.46u l=36.46u
 
 * KLU is not used: with the redrawn core it ran over 13 minutes at typical against 5 without it.
+* ngspice's own charge tolerance, in place of the configuration's 1e-13 (see the truncation tolerance)
+.options chgtol=1e-14
 .tran 200n 210u
 
 .control
@@ -53,11 +55,11 @@ save vout vin agnd agnd_src decision phi1 xdut.cmp_clk xdut.xcmp.outp xdut.xcmp.
 + xdut.xota.trim_g4 xdut.xota.trim_g3 xdut.xota.trim_g2 xdut.xota.trim_g1 xdut.xota.trim_g0
 + xdut.xota.trim_ga4 xdut.xota.trim_ga3 xdut.xota.trim_ga2 xdut.xota.trim_ga1 xdut.xota.trim_ga0
 
-* truncation tolerance left at 1, where ngspice sets it for the XSPICE bridges and logic
-* At xtrtol 7 and 4 (with chgtol 1e-13) 4 and 6 of 99 runs stopped with timestep too small at a
-* phase edge. At 1, 1 of 27 runs of a sign-off run did, and each of the other ten ran to the end.
-* With ngspice's own chgtol of 1e-14 all 96 draws of the earlier core ran whole, but on this core
-* that takes about 2.7 times as long.
+* truncation tolerance of 7 in place of the 1 that ngspice sets for the XSPICE bridges and logic
+* With chgtol 1e-13 about one run in 25 stopped with timestep too small at a phase edge at every
+* truncation tolerance tried (1 to 7), and with 3e-14 one of the sign-off draws did. ngspice's own
+* chgtol with a tolerance of 7 takes about the time of 1e-13 with 1.
+set xtrtol=7
 run
 
 * cycle count from release

@@ -28,8 +28,8 @@ def stage_deck(corner):
     body = body.replace('sim_args=["$ROOT/build/rtl/cal_seq_cosim.vvp"]', 'sim_args=["cal_seq_cosim.vvp"]')
     if "$ROOT" in body:
         raise RuntimeError("the cal bench names $ROOT where it cannot be resolved")
-    # ngspice's own truncation tolerance with the XSPICE logic in the circuit, as in the cal bench
-    control = (".control\nsave " + " ".join(SIGNALS) + "\nrun\n"
+    # the truncation tolerance of the cal bench, whose charge tolerance comes with its body
+    control = (".control\nsave " + " ".join(SIGNALS) + "\nset xtrtol=7\nrun\n"
                "wrdata stage.txt " + " ".join(SIGNALS) + "\n.endc\n.end\n")
     body = re.sub(r"\.control.*", control, body, flags=re.S)
     levels = ngspice.ROOT / "benches" / "levels.param"
