@@ -18,6 +18,12 @@ rejection. Rows P1 to P7 came from a review, by calculation, of the robust core,
 the programmable-gain variant before they were built. The variant's rows P4 and P5 are for the
 variant's own work and are not built here.
 
+Rows E1 to E7 came from a review of the robust core, which ran the trim bench on 16 draws at fs,
+-20 C, 0.75 V, hold_loop on 16 draws at slow_cold and 8 at sf cold and hot at code 0 and both full
+scales, diode_loop on 16 draws, the comparator's decision time at slow_cold, a clean-clone CI run
+and the common-mode comparison of the converters. Each fix was then simulated in the run named in
+the last column.
+
 Rows 11 and 12 came from later work, a second reading of the design while the first circuit
 was built, and both were worked through by calculation. Row 11 uses the inverter tables
 (``make tables``, Sizing from the tables), and its fix is measured by the trim-step run
@@ -226,7 +232,7 @@ was built, and both were worked through by calculation. Row 11 uses the inverter
        with CI, ideal load capacitors in four benches and an ideal transconductor in the sampler
        bench.
      - minor
-     - Start-up is read on a 0.5 us grid against the last cycle; `make test` runs the kit's LVS deck;
+     - Start-up is read on a 0.5 us grid against the last cycle; ``make test`` runs the kit's LVS deck;
        the benches load with cap_cmim; the sampler bench simulates ota_core; the records are rerun.
      - startup (row startup); make kit-lvs in CI; reading the files
    * - D6
@@ -294,4 +300,62 @@ was built, and both were worked through by calculation. Row 11 uses the inverter
        widened because the drawn node a carries 44 fF, which lowers the loop gain a little while the
        crossover ratio stays above 4.
      - diode_loop_margin_mismatch; fc_ratio
-
+   * - E1
+     - fs, -20 C, 0.75 V: the untrimmed offset at x spread from -33.3 to -9.4 mV over 16 draws
+       (-17.7 mV nominal), and on one draw it lay beyond the clear side's reach, so the search ended
+       at full scale. The margin of the reach over the offset was 34 / 29 / 24 mV at typical /
+       slow_cold / fast_hot on the nominal draw, against 4 sigma of about 25 mV.
+     - serious
+     - The systematic offset is cut at its cause. I6' is sized as twice the output stage's balance
+       pair, so it carries nothing where z balances, and a copy of I6 with its gate at agnd sits on
+       z. The margin is now 28.5 mV or more on the nominal draw at every corner and skewed crossing
+       (Untrimmed offset beyond the trim's reach at the skewed corners).
+     - trim (new row trim_margin, at least 25 mV); make mismatch (16 draws at fs and sf, -20 C and
+       85 C)
+   * - E2
+     - slow_cold, 1 pF, set-side full code: the hold loop kept 45.1 deg on the worst of 16 draws and
+       47.0 on the worst of 8 at sf, -20 C, because I1's weakly inverted PMOS raises the crossover
+       when the code moves x down. The row judged code 0 alone.
+     - serious
+     - hold_loop's pm_deg is the least of code 0 and both full scales. The hold crossover is lowered
+       at every corner by the load twins of E1 and by both output currents at 0.8, the ratio taken
+       in the output NMOS pair (Hold loop margin at the set-side full-scale code).
+     - hold_loop (row phase_margin at 1, 2 and 5 pF); make mismatch (16 draws at slow_cold and sf,
+       -20 C)
+   * - E3
+     - The README and the datasheet quoted the CI run of the commit before the redesign, and the
+       pin table lacked vddt.
+     - serious
+     - Both are written again from the clean-clone CI run of the submitted commit, which they name.
+     - reading the files against the CI run
+   * - E4
+     - The super-diode loop's crossover was 3.39 times the hold crossover at the set-side full code
+       at slow_cold, against the plan's 4.
+     - minor
+     - diode_loop prints the ratio at both full-scale codes (fc_ratio_plus31, fc_ratio_minus31). With
+       the lower hold crossover of E2 it is 4.76 or more over 8 draws at every corner.
+     - diode_loop, with the row diode_loop_margin_mismatch
+   * - E5
+     - slow_cold: the comparator's decision took 95 to 112 ns, so the 200 ns gap between phi2 and
+       phi1 is a hard minimum that no document stated.
+     - minor
+     - The cal bench prints the longest decision time, the least time left before phi1 and the
+       trials whose latch stayed balanced until phi1; the datasheet's pin table states the least
+       gap, and the logic document takes the window from the cal bench.
+     - cal (decision_time_ns, decision_slack_ns, undecided_trials); make mismatch
+   * - E6
+     - sf, -20 C: the clear side's step into the MSB was 1.41 mV against 1.01 mV on the set side.
+     - minor
+     - The trim bench prints the step from code 15 to 16 on each sign. The largest, 1.39 mV at x at
+       sf, -20 C, leaves at most half of it after rounding, 0.87 mV at the held output, and the
+       calibration there ends at code 0 with -0.73 mV at the held output (the cal bench alone at sf,
+       -20 C, 0.75 V on commit 88c1ebb, ``signoff sim benches/crossings/crossings.toml cal``).
+     - trim (msb_step_clear_mv, msb_step_set_mv) at every corner and crossing
+   * - E7
+     - fast_hot: the core's CMRR at AGND fell to 23.2 dB and stayed above 20 dB only from -65 to
+       +85 mV, and the conventional converter of the comparison lacked the core's I6' switch and end
+       dummies.
+     - minor
+     - The conventional converter has the core's devices, so the comparison differs in the
+       converter alone. The stage's inputs stay at AGND, which moves by at most about 8 mV.
+     - make cmrr

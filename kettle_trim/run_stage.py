@@ -115,7 +115,7 @@ def main(argv=None):
         link.unlink()
     link.symlink_to(VVP)
 
-    log(f"run: simulating the stage at {args.corner}, about two minutes on one core")
+    log(f"run: simulating the stage at {args.corner}, about three minutes on one core")
     ngspice.run(stage_deck(corner), folder, timeout=1800)
     time, signals = read_waveforms(folder / "stage.txt")
     plot(time, signals, corner["vdd"], folder / "stage.png")

@@ -22,66 +22,84 @@ sg13_lv MOS, and the calibration logic is SystemVerilog.
 ```
 
 The OTA core (input_pair, super_diode, output_stage and trim_dac) is drawn by layout/ota_core.py
-and measures 7405.5 um2 (figure ota_core.area_um2 of `signoff run signoff/ota_core.toml`, in the CI
-run named below). The
-layout, its checks and its picture are described in doc/layout.md. The datasheet, written as a
-user guide with pins, operation, calibration and every row at each corner, is doc/datasheet.md.
+and measures 6366.1 um2 (figure ota_core.area_um2 of `signoff run signoff/ota_core.toml`, in the CI
+run named below). The layout, its checks and its picture are described in doc/layout.md. The
+datasheet, written as a user guide with pins, operation, calibration and every row at each corner,
+is doc/datasheet.md.
+
+Sign-off needs the `signoff` command installed on this machine. It judges what the project builds
+and prints a verdict as its last line; only SIGNOFF PASS is signed off.
 
 ## Results
 
 Every bench simulates the extracted OTA core, with the sampler, the phase driver and the
 comparator as schematics with junction areas and estimated wire loads. signoff reports such a run
-as "on the schematic", because part of it is still a schematic. The open-loop gain and the trim
-law run on the extracted core alone. Model figures come from kettle_trim/model.py, which the
-model bench fits at each corner to its own block simulations of the same netlists. Figures
+as "on the schematic", because part of it is still a schematic. The open-loop gain, the loops and
+the trim law run on the extracted core alone. Model figures come from kettle_trim/model.py, which
+the model bench fits at each corner to its own block simulations of the same netlists. Figures
 marked CI come from the sign-off run that `make test` starts, in the clean-clone run of .ci/run on
-commit 5862e30 (23.6 minutes on 8 cores, SIGNOFF PASS for both configurations), and the others
-from the runs named beside them.
+commit b69ca0b (32.1 minutes on 8 cores and 235.6 CPU-minutes of user time, measured with `time`
+around .ci/run; SIGNOFF PASS for both configurations), and the others from the runs named beside them.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Offset after calibration, nominal draw | at most 2 mV | 0.01 mV | 0.03 mV | 0.26 mV | CI, cal |
-| Offset after calibration, 8 mismatch draws | at most 2 mV | 0.01 to 0.50 mV | 0.14 to 0.77 mV | 0.10 to 0.98 mV | CI, cal |
-| Trimmed offset met by 99% of 10,000 model draws (stretch) | at most 1.5 mV | 0.73 mV | 1.14 mV | 1.19 mV | CI, model |
+| Offset after calibration, nominal draw, signed | at most 2 mV | +0.46 mV | -0.35 mV | +0.09 mV | CI, cal |
+| Offset after calibration, 8 mismatch draws, magnitude | at most 2 mV | 0.07 to 0.52 mV | 0.04 to 0.95 mV | 0.08 to 0.67 mV | CI, cal |
+| Signed offset over the 8 draws, mean and sigma | | -0.05, 0.38 mV | -0.08, 0.46 mV | +0.06, 0.46 mV | CI, cal |
+| Trimmed offset met by 99% of 10,000 model draws (stretch) | at most 1.5 mV | 0.66 mV | 0.82 mV | 0.70 mV | CI, model |
 | Calibration cycles from reset release | at most 16 | 14.99 | 14.99 | 14.99 | CI, cal |
-| Open-loop DC gain at mid-supply output | at least 40 dB | 54.5 dB | 58.6 dB | 50.9 dB | CI, openloop |
-| Open-loop gain at 15% / 85% output | | 31.2 / 42.2 dB | 49.5 / 54.3 dB | 24.8 / 28.6 dB | CI, openloop |
-| GBW into 2 pF | at least 0.5 MHz | 4.24 MHz | 1.04 MHz | 6.94 MHz | CI, openloop |
-| Held-output gain, 15% to 85% | 0.985 to 1.0 | 0.9964 | 0.9986 | 0.9894 | CI, linearity |
-| THD, 4 kHz at 70% of the supply, 2 pF | at most -40 dBc | -59.1 dBc | -54.9 dBc | -47.0 dBc | CI, thd |
-| Model THD against the transistors | at most 3 dB | 0.17 dB | 0.20 dB | 0.22 dB | CI, model |
-| Hold-loop phase margin, 1 / 2 / 5 pF | at least 50 deg | 58 / 71 / 82 deg | 63 / 74 / 83 deg | 56 / 70 / 81 deg | CI, hold_loop |
-| Super-diode loop phase margin, x at AC ground | at least 50 deg | 64.0 deg | 53.2 deg | 72.7 deg | CI, diode_loop |
-| Super-diode and hold loops together, at b | | 55.7 deg | 53.3 deg | 54.1 deg | CI, diode_loop |
-| Start-up settling after 90% of the supply | at most 50 us | 10.8 us | 10.8 us | 10.8 us | CI, startup |
-| Supply power after calibration | at most 40 uW | 28.0 uW | 4.8 uW | 87.6 uW | CI, cal (the limit is at typical) |
-| Largest held-sample error, 15%, 50%, 85% | at most 7.5 mV | 1.61 mV | 0.42 mV | 5.89 mV | CI, cal |
-| Trim reach from code 0, weaker sign, at x | at least 24 mV | 36.2 mV | 34.7 mV | 40.2 mV | CI, trim |
-| Trim step, mean of both signs, at x | | 1.20 mV | 1.20 mV | 1.30 mV | CI, trim |
-| Decision threshold referred to x | | 0.02 mV | 0.03 mV | 0.02 mV | CI, cal |
-| Noise in hold with kT/C, estimate from .noise | | 159 uV rms | 147 uV rms | 183 uV rms | CI, model |
+| Open-loop DC gain at mid-supply output | at least 40 dB | 50.2 dB | 51.2 dB | 49.2 dB | CI, openloop |
+| Open-loop gain at 15% / 25% / 75% / 85% output | | 39.9 / 49.1 / 48.6 / 40.1 dB | 49.1 / 50.0 / 51.4 / 48.7 dB | 28.8 / 44.1 / 43.7 / 28.7 dB | CI, openloop |
+| GBW into 2 pF | at least 0.5 MHz | 2.95 MHz | 0.555 MHz | 5.71 MHz | CI, openloop |
+| Held-output gain, 15% to 85% | 0.985 to 1.0 | 0.9960 | 0.9969 | 0.9929 | CI, linearity |
+| THD, 4 kHz at 70% of the supply, 2 pF | at most -40 dBc | -70.7 dBc | -54.9 dBc | -55.6 dBc | CI, thd |
+| THD, stretch goal | at most -50 dBc | -70.7 dBc | -54.9 dBc | -55.6 dBc | CI, thd |
+| Model THD against the transistors | at most 3 dB | 0.12 dB | 0.21 dB | 0.13 dB | CI, model |
+| Hold-loop phase margin at 1 / 2 / 5 pF, least of codes 0, +31, -31 | at least 50 deg | 63.4 / 73.5 / 82.4 deg | 66.3 / 76.6 / 84.3 deg | 63.6 / 73.2 / 82.0 deg | CI, hold_loop |
+| Hold-loop phase margin at 1 pF, code 0 / +31 / -31 | | 67.4 / 63.4 / 70.8 deg | 73.1 / 66.3 / 70.7 deg | 65.1 / 63.6 / 67.4 deg | CI, hold_loop |
+| Super-diode loop phase margin, nominal draw | at least 50 deg | 59.8 deg | 61.6 deg | 60.1 deg | CI, diode_loop |
+| Super-diode loop phase margin, 8 mismatch draws | at least 50 deg | 55.3 to 61.0 deg | 54.6 to 67.0 deg | 58.2 to 61.3 deg | CI, diode_loop |
+| Super-diode over hold crossover at code 0 / +31 / -31, nominal; least over codes and 8 draws | at least 4 (plan) | 6.44 / 5.46 / 7.99; 5.18 | 7.85 / 5.51 / 7.32; 4.76 | 5.33 / 5.10 / 6.20; 4.89 | CI, diode_loop |
+| Start-up settling after 90% of the supply | at most 50 us | 1.35 us | 2.35 us | 1.85 us | CI, startup |
+| Supply power after calibration | at most 40 uW | 23.7 uW | 3.99 uW | 77.0 uW | CI, cal (the limit is at typical) |
+| Trim DAC and dummy bank, share of the core current | at most 20% typical, 33% fast_hot (plan) | 17.8% | 9.9% | 27.8% | CI, cal |
+| Largest AGND excursion from its source during a run | | 4.64 mV | 3.22 mV | 7.86 mV | CI, cal |
+| Largest held-sample error, 15%, 50%, 85% | at most 7.5 mV | 1.64 mV | 1.13 mV | 2.83 mV | CI, cal |
+| Trim reach from code 0, weaker sign, at x | at least 24 mV | 30.7 mV | 34.7 mV | 34.6 mV | CI, trim |
+| Trim reach toward the correcting side less the untrimmed offset | at least 25 mV (own row) | 35.9 mV | 37.2 mV | 33.7 mV | CI, trim |
+| Untrimmed offset at x, nominal draw | | -1.11 mV | -0.87 mV | +0.84 mV | CI, trim |
+| Trim step, mean of both signs / MSB step clear, set, at x | | 1.08 / 1.17, 0.97 mV | 1.16 / 1.23, 1.11 mV | 1.17 / 1.24, 1.10 mV | CI, trim |
+| Comparator decision after the strobe, longest over the nominal run and 8 draws / least time left before phi1 | | 9.0 / 188.9 ns | 68.6 / 127.4 ns | 3.3 / 195.6 ns | CI, cal |
+| Noise in hold with kT/C, estimate from .noise | | 134 uV rms | 132 uV rms | 158 uV rms | CI, model |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | CI, logic |
 | Routed logic: setup slack, hold slack, routing violations | at least 0, at least 0, 0 | 1999 ns, 0.103 ns, 0 | | | CI, flow |
 
-Every binding row is met. signoff/pending lists the one unmet figure, the stretch goal of -50 dBc THD, which is missed at fast_hot, where the output inverter loses gain
-near the rails (Sizing from the tables, section Gain at the ends of the swing); a stretch row
-gates nothing. The routed logic holds 1711 um2 of cells. The flow times it at the kit's Liberty
-corners, 1.08 to 1.32 V, so its margin at 0.75 V is an estimate from the project's cell delays
+Every binding row is met at every corner. signoff/pending lists what is not met: the
+programmable-gain variant, which the specification names as later work and which is not built,
+and the time of the sign-off run itself (below).
+
+The routed logic holds 1711 um2 of cells. The flow times it at the kit's Liberty corners,
+1.08 to 1.32 V, so its margin at 0.75 V is an estimate from the project's cell delays
 (doc/logic_flow.md).
 
-Outside CI, `make mismatch` ran the cal bench on 32 fixed-seed draws at each corner
-(doc/mismatch.md): every one of the 96 draws ended within 2 mV, the worst at 1.50 mV (fast_hot
-draw 10). `make model` ran the model bench with 64 draws of the trim law (doc/model.md), and its
-99% trimmed offsets are 0.74, 1.11 and 1.19 mV. `make crossings` ran the stage's benches at the
-crossings of the supply, temperature, process and passive ranges, with rail inputs and with AGND
-10 mV off mid-supply (doc/crossings.md). Every row that applies there held except the super-diode
-loop margin at fs, -20 C and 0.75 V (49.0 deg). The aux amplifier's output pair was lengthened to
-mend it, and diode_loop and hold_loop were rerun at every crossing: the least margins are now 52.4
-and 52.6 deg (doc/failures/diode_loop_fs_cold.md). The other crossing runs and the 32-draw mismatch
-record predate that change. With inputs at 2% and 98% of the supply x
-stays at least 42 mV inside the rails, while the held error there, outside the specified 15% to
-85%, reaches 19.7 mV at fast_hot as the output nears the rail. With AGND 10 mV off mid-supply
-the offset after calibration stays at or below 0.72 mV.
+Outside CI, `make mismatch` ran on this core (doc/mismatch.md, from the working tree before commit
+5e42c30) with the cal bench at xtrtol 4 and chgtol 1e-13, where the CI run has 7 and 1e-14. On 32 fixed-seed draws at each corner every draw that ran ended within
+0.80 mV (signed means -0.01 / -0.02 / -0.05 mV and sigmas 0.40 / 0.35 / 0.42 mV at typical /
+slow_cold / fast_hot), and 6 of the 96 draws stopped with timestep too small at a phase edge, a
+failure of the simulation and not of the circuit (doc/failures/timestep_agnd.md). The hold loop
+kept 61.1 to 70.7 deg at 1 pF over 16 draws at slow_cold and 53.7 to 61.7 deg at sf, -20 C,
+0.75 V, the least of codes 0, +31 and -31 on each draw. The trim's margin over the untrimmed
+offset was at least 27.1 / 26.5 / 23.8 / 22.2 mV on 16 draws at fs and sf, -20 C and 85 C, so no
+draw lay beyond the reach. The crossings record (doc/crossings.md) and the model record
+(doc/model.md) were run on earlier cores (commits 6756351 and older) and were not rerun on this
+one; the calibration at sf and fs, -20 C, 0.75 V was rerun alone on this core (`signoff sim benches/crossings/crossings.toml cal --corner sf_cold,fs_cold` on commit 88c1ebb: code 0 and -0.73 mV at the held output at sf, code -4 and +0.14 mV at fs).
+
+The sign-off run is over its budget. It took 32.1 minutes and 235.6 CPU-minutes against 30 minutes
+and 120 CPU-minutes, and the cal bench's 27 runs alone take about 157 CPU-minutes. The shorter
+settings that the record of the sign-off simulations' time describes (doc/sim_time.md) stopped about
+one cal run in 25 with timestep too small at a phase edge, so the cal bench runs at ngspice's own
+charge tolerance, the one setting under which all 27 ran whole; the cause of those stops is not
+found (doc/failures/timestep_agnd.md).
 
 ## Planted faults
 
@@ -120,8 +138,8 @@ installs the pinned Debian packages and requirements.txt, then calls `make test`
 
 | Command | Wall time |
 |---|---|
-| `make test` | about 24 minutes on 8 cores, as of the last recorded run |
-| `make run` | about 2.5 minutes on one core, as of the last recorded run |
+| `make test` | 32.1 minutes and 235.6 CPU-minutes of user time on 8 cores (clean-clone run of .ci/run on commit b69ca0b, measured with `time`) |
+| `make run` | 2.9 minutes on one core (clean clone of commit b69ca0b, measured with `time`) |
 
 Other targets:
 
@@ -137,7 +155,7 @@ Other targets:
 | `make logic` | runs the self-checking logic benches in Icarus |
 | `make cosim-smoke` | checks the d_cosim wiring of the logic alone |
 | `make flow` | takes the calibration logic through the kit's stock OpenROAD flow into build/flow (doc/logic_flow.md) |
-| `make model` | runs the model bench with 64 transistor draws and the finer sweeps, about 8 minutes on 3 cores, and writes doc/model.md |
+| `make model` | runs the model bench with 64 transistor draws and the finer sweeps and writes doc/model.md (its record is from an earlier core) |
 | `make cmrr` | compares the super-diode converter's CMRR with a conventional inverter converter at the three corners, at AGND and 50 mV either side (doc/cmrr.md) |
 | `make datasheet` | writes doc/datasheet.md and its plots from the sign-off runs in build/signoff, after `make test` |
 

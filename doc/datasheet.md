@@ -8,7 +8,7 @@ output repeats the sampled input into the 2 pF sampling capacitor of your ADC. T
 autozeroed. At power-up a successive-approximation search sets a 6-bit sign-magnitude current
 trim that removes its offset, and the stage then runs without further calibration.
 
-Unless a section names another record, every figure on this page comes from the clean-clone run of .ci/run (make test) on commit 5862e30, which took 23.6 minutes on 8 cores. Rows marked "extracted core, other blocks schematic"
+Unless a section names another record, every figure on this page comes from the clean-clone run of .ci/run (make test) on commit b69ca0b, which took 32.1 minutes of wall time and 235.6 CPU-minutes on 8 cores. Rows marked "extracted core, other blocks schematic"
 simulate the drawn and extracted OTA core with the sampler, the phase driver and the comparator
 as schematics. Model figures come from kettle_trim/model.py, fitted at each corner to block
 simulations of the same netlists.
@@ -18,10 +18,11 @@ simulations of the same netlists.
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 0.75 to 0.85 V |
+| vddt | supply | the trim DAC's supply, tie to vdd; it is a pin of its own so that the DAC's current can be read |
 | vin | input | signal, rail to rail |
 | vout | output | held sample, into up to 5 pF |
-| agnd | input | mid-supply reference, from a source of about 1 kohm with on-chip decoupling |
-| phi1, phi2 | input | nonoverlapping 100 kHz phases, track on phi1 and hold on phi2 |
+| agnd | input | mid-supply reference, from a source of at most 1 kohm, decoupled with 20 pF of cap_cmim on the chip |
+| phi1, phi2 | input | nonoverlapping 100 kHz phases, track on phi1 and hold on phi2; phi1 must rise at least 72.6 ns after phi2 falls (below) |
 | cal, cal_int | input | calibration mode and its reset or integrate cycle, from cal_seq |
 | sign, mag4 to mag0, round | input | trim code, from cal_seq |
 | decision | output | comparator result, vout against agnd, latched in each hold |
@@ -29,22 +30,34 @@ simulations of the same netlists.
 The calibration sequencer cal_seq (rtl/cal_seq.sv) runs on phi1 and takes decision in. Its outputs
 drive the stage through kit buffers on the stage supply.
 
+The comparator is strobed as phi2 falls and the logic takes its decision on the next rising edge of
+phi1, so the gap between the phases must hold the decision. At slow_cold the latch takes up to
+68.6 ns from the strobe to split its outputs by half the supply, and the decision ends
+72.6 ns after phi2 falls on the slowest of the nominal run and its 8 draws (cal bench).
+Every bench runs with a gap of 200 ns.
+
 ## Operation
 
 In track, S1 connects vin to the bottom plate p of Cs and S2 holds the top plate x, the OTA
-input, at AGND, while S5 and S6 park the output stage at AGND. In hold, S3 connects p to vout, so
+input, at AGND, while the output devices are off and S6 parks vout at AGND through about 100 kohm
+of rhigh. The park resistor limits the current that the load's charge draws from AGND, and the
+sampler's own charge into AGND at the start of track sets the 20 pF of decoupling that AGND needs
+(every bench uses exactly that, behind 1 kohm). In hold, S3 connects p to vout, so
 Cs closes the loop around the OTA, which drives vout until x returns to AGND. Take the held sample
 at the end of phi2 (the benches read it 100 ns before phi2 falls).
 
 ## Calibration
 
 Release cal_seq's rst_n after the supply and AGND have settled (the self-biased core settles
-within 11 us of the supply reaching 90%). In calibration the stage takes AGND in place of vin, and
+within 2.4 us of the supply reaching 90% at every corner, startup bench). In calibration the stage takes AGND in place of vin, and
 cal_seq runs the OTA open loop for one
-sign decision and five magnitude bits, two phi1 cycles each: a reset cycle that returns x and vout
-to AGND and an integrate cycle at whose end the comparator decides. A bit is kept while the
-decision matches the sign. After the last bit the half unit (round) is added and done rises, 15
-cycles after the release. The code stays until the next power-up.
+sign decision and five magnitude bits, two phi1 cycles each: a reset cycle that closes the loop
+once with Cs empty, and an integrate cycle. In the integrate cycle the output is parked through
+phi1 and S2 opens on phi1e exactly as in track, so its charge lands on x as it does before every
+hold. The park is released as phi2 rises, the OTA integrates for 4.8 us, and the comparator decides
+after phi2 falls, so the search trims the OTA's offset and S2's pedestal together. A bit is kept
+while the decision matches the sign. After the last bit the rounding unit (half a step) is added
+and done rises, 15 cycles after the release. The code stays until the next power-up.
 
 ## Specification rows
 
@@ -54,41 +67,47 @@ fast_hot is ff, 0.85 V, 85 C, with fast passives.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| Held-output offset after calibration, input at AGND, comparator error included | at most 2 mV | 0.0076 | 0.0266 | 0.2584 | extracted core, other blocks schematic | cal |
-| Held-output offset after calibration on each fixed-seed mismatch draw | at most 2 mV | 0.5014 | 0.7702 | 0.9778 | extracted core, other blocks schematic | cal |
+| Held-output offset after calibration, input at AGND, comparator error included | at most 2 mV | 0.4623 | 0.3541 | 0.091 | extracted core, other blocks schematic | cal |
+| Held-output offset after calibration on each fixed-seed mismatch draw | at most 2 mV | 0.5157 | 0.9495 | 0.6736 | extracted core, other blocks schematic | cal |
 | Clock cycles from reset release to calibration done | at most 16 cycles | 14.99 | 14.99 | 14.99 | extracted core, other blocks schematic | cal |
-| Open-loop DC gain at mid-supply output | at least 40 dB | 54.55 | 58.62 | 50.86 | extracted | openloop |
-| Held-output gain, best-fit slope for inputs from 15% to 85% of the supply | at least 0.985, at most 1 | 0.9964 | 0.9986 | 0.9894 | extracted core, other blocks schematic | linearity |
-| THD of held samples, 4 kHz input at 70% of the supply peak-to-peak, 2 pF load | at most -40 dBc | -59.1 | -54.93 | -47.02 | extracted core, other blocks schematic | thd |
-| Open-loop unity-gain bandwidth into 2 pF | at least 0.5 MHz | 4.242 | 1.036 | 6.935 | extracted | openloop |
-| Hold-phase loop phase margin, loads from 1 to 5 pF | at least 50 deg | 58.15 | 63.3 | 56.19 | extracted core, other blocks schematic | hold_loop |
-| Supply power after calibration | at most 40 uW | 28.03 |  |  | extracted core, other blocks schematic | cal |
-| THD of held samples, stretch goal | at most -50 dBc (stretch) | -59.1 | -54.93 | -47.02 | extracted core, other blocks schematic | thd |
-| Trimmed offset met by 99% of model draws, stretch goal | at most 1.5 mV (stretch) | 0.7311 | 1.136 | 1.185 | model | model |
-| Largest held-sample error after calibration, inputs at 15%, 50% and 85% of the supply, typical corner | at most 7.5 mV | 1.609 |  |  | extracted core, other blocks schematic | cal |
-| Largest held-sample error after calibration, inputs at 15%, 50% and 85% of the supply | at most 7.5 mV | 1.609 | 0.4181 | 5.892 | extracted core, other blocks schematic | cal |
-| Phase margin of the super-diode local loop | at least 50 deg | 64.01 | 53.23 | 72.7 | extracted core, other blocks schematic | diode_loop |
-| Settling of the self-biased core after the supply reaches 90% | at most 50 us | 10.8 | 10.8 | 10.8 | extracted core, other blocks schematic | startup |
-| Model THD against the transistors at the same corner | at most 3 dB | 0.1676 | 0.1992 | 0.2162 | model | model |
+| Open-loop DC gain at mid-supply output | at least 40 dB | 50.24 | 51.2 | 49.19 | extracted | openloop |
+| Held-output gain, best-fit slope for inputs from 15% to 85% of the supply | at least 0.985, at most 1 | 0.996 | 0.9969 | 0.9929 | extracted core, other blocks schematic | linearity |
+| THD of held samples, 4 kHz input at 70% of the supply peak-to-peak, 2 pF load | at most -40 dBc | -70.74 | -54.93 | -55.64 | extracted core, other blocks schematic | thd |
+| Open-loop unity-gain bandwidth into 2 pF | at least 0.5 MHz | 2.946 | 0.5552 | 5.706 | extracted | openloop |
+| Hold-phase loop phase margin, loads from 1 to 5 pF | at least 50 deg | 63.38 | 66.26 | 63.62 | extracted core, other blocks schematic | hold_loop |
+| Supply power after calibration | at most 40 uW | 23.69 |  |  | extracted core, other blocks schematic | cal |
+| THD of held samples, stretch goal | at most -50 dBc (stretch) | -70.74 | -54.93 | -55.64 | extracted core, other blocks schematic | thd |
+| Trimmed offset met by 99% of model draws, stretch goal | at most 1.5 mV (stretch) | 0.6577 | 0.8227 | 0.7043 | model | model |
+| Largest held-sample error after calibration, inputs at 15%, 50% and 85% of the supply, typical corner | at most 7.5 mV | 1.644 |  |  | extracted core, other blocks schematic | cal |
+| Largest held-sample error after calibration, inputs at 15%, 50% and 85% of the supply | at most 7.5 mV | 1.644 | 1.127 | 2.829 | extracted core, other blocks schematic | cal |
+| Phase margin of the super-diode local loop | at least 50 deg | 59.77 | 61.59 | 60.08 | extracted core, other blocks schematic | diode_loop |
+| Phase margin of the super-diode local loop on each fixed-seed mismatch draw | at least 50 deg | 55.3 | 54.6 | 58.21 | extracted core, other blocks schematic | diode_loop |
+| Settling of the self-biased core after the supply reaches 90% | at most 50 us | 1.35 | 2.35 | 1.85 | extracted core, other blocks schematic | startup |
+| Model THD against the transistors at the same corner | at most 3 dB | 0.1202 | 0.2074 | 0.13 | model | model |
 | Failures of the self-checking logic bench | at most 0 | 0 |  |  | RTL in Icarus | logic |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  |  | RTL in Icarus | logic |
 | Worst setup slack of the routed logic at the slow and fast corners | at least 0 ns | 1999 |  |  | routed logic, kit Liberty | flow |
 | Worst hold slack of the routed logic at the slow and fast corners | at least 0 ns | 0.1031 |  |  | routed logic, kit Liberty | flow |
 | Routing violations of the logic | at most 0 | 0 |  |  | routed logic, kit Liberty | flow |
-| Trim reach from code 0 at the OTA input, on the weaker sign | at least 24 mV | 36.25 | 34.7 | 40.15 | extracted | trim |
+| Trim reach from code 0 at the OTA input, on the weaker sign | at least 24 mV | 30.74 | 34.71 | 34.57 | extracted | trim |
+| Trim reach toward the side that corrects the untrimmed offset, less that offset, at the OTA input | at least 25 mV | 35.88 | 37.21 | 33.73 | extracted | trim |
 
 ## Offset before and after trim
 
 | Figure | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
-| Untrimmed OTA offset at x, nominal (mV) | -2.81 | -8.45 | 5.02 | trim bench, extracted |
-| Untrimmed offset, sigma over 16 draws (mV) | 4.57 | 4.9 | 5.26 | model bench, extracted |
-| Trimmed held offset, nominal (mV) | 0.0076 | 0.0266 | 0.258 | cal bench, extracted core, other blocks schematic |
-| Trimmed held offset, nominal, model (mV) | 0.0441 | -0.0493 | -0.0528 | model |
-| Trimmed held offset, worst of 8 draws (mV) | 0.501 | 0.77 | 0.978 | cal bench, extracted core, other blocks schematic |
-| Trimmed held offset met by 99% of 10,000 draws (mV) | 0.731 | 1.14 | 1.19 | model |
-| Trim step, mean of both signs at x (mV) | 1.2 | 1.2 | 1.3 | trim bench, extracted |
-| Trim range, weaker sign at x (mV) | 36.2 | 34.7 | 40.2 | trim bench, extracted |
+| Untrimmed OTA offset at x, nominal (mV) | -1.11 | -0.87 | 0.84 | trim bench, extracted |
+| Untrimmed offset, sigma over 16 draws (mV) | 3.67 | 4.49 | 3.71 | model bench, extracted |
+| Trimmed held offset, nominal, signed (mV) | 0.462 | -0.354 | 0.091 | cal bench, extracted core, other blocks schematic |
+| Trimmed held offset, nominal, model (mV) | 0.423 | -0.362 | 0.112 | model |
+| Trimmed held offset, worst of 8 draws (mV) | 0.516 | 0.95 | 0.674 | cal bench, extracted core, other blocks schematic |
+| Trimmed held offset, signed mean and sigma over 8 draws (mV) | -0.05, 0.38 | -0.08, 0.46 | +0.06, 0.46 | cal bench, extracted core, other blocks schematic |
+| Trimmed held offset met by 99% of 10,000 draws (mV) | 0.658 | 0.823 | 0.704 | model |
+| Trim step, mean of both signs at x (mV) | 1.08 | 1.16 | 1.17 | trim bench, extracted |
+| Trim range, weaker sign at x (mV) | 30.7 | 34.7 | 34.6 | trim bench, extracted |
+| Trim reach toward the correcting side, less the untrimmed offset, at x (mV) | 35.9 | 37.2 | 33.7 | trim bench, extracted |
+| Step from code 15 to 16, sign clear at x (mV) | 1.17 | 1.23 | 1.24 | trim bench, extracted |
+| Step from code 15 to 16, sign set at x (mV) | 0.973 | 1.11 | 1.1 | trim bench, extracted |
 
 ![Trimmed offset](datasheet_offset.png)
 
@@ -101,16 +120,18 @@ is the nominal one in every draw. The trim law at every code is in trim_step.md.
 
 | Figure | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
-| THD, 4 kHz at 70% of the supply (dBc) | -59.1 | -54.9 | -47 | model bench's own thd run, extracted core, other blocks schematic |
-| THD, same record (dBc) | -59.3 | -55.1 | -47.2 | model |
-| Held gain, 15% to 85% | 0.99643 | 0.99862 | 0.98935 | linearity bench, extracted core, other blocks schematic |
-| Held gain, 15% to 85% | 0.99686 | 0.99867 | 0.99065 | model |
-| Open-loop gain at 15% output (dB) | 31.2 | 49.5 | 24.8 | openloop, extracted |
-| Open-loop gain at 85% output (dB) | 42.2 | 54.3 | 28.6 | openloop, extracted |
-| Slew rate in hold (V/us) | 1.04 | 0.717 | 1.06 | model bench's stage run, extracted core, other blocks schematic |
-| Largest track time constant (ns) | 46.5 | 540 | 17.4 | model bench's track run, extracted core, other blocks schematic |
+| THD, 4 kHz at 70% of the supply (dBc) | -70.7 | -54.9 | -55.6 | model bench's own thd run, extracted core, other blocks schematic |
+| THD, same record (dBc) | -70.6 | -55.1 | -55.8 | model |
+| Held gain, 15% to 85% | 0.99601 | 0.99695 | 0.99291 | linearity bench, extracted core, other blocks schematic |
+| Held gain, 15% to 85% | 0.99621 | 0.99701 | 0.9938 | model |
+| Open-loop gain at 15% output (dB) | 39.9 | 49.1 | 28.8 | openloop, extracted |
+| Open-loop gain at 25% output (dB) | 49.1 | 50 | 44.1 | openloop, extracted |
+| Open-loop gain at 75% output (dB) | 48.6 | 51.4 | 43.7 | openloop, extracted |
+| Open-loop gain at 85% output (dB) | 40.1 | 48.7 | 28.7 | openloop, extracted |
+| Slew rate in hold (V/us) | 0.616 | 0.359 | 0.889 | model bench's stage run, extracted core, other blocks schematic |
+| Largest track time constant (ns) | 47.5 | 544 | 17.3 | model bench's track run, extracted core, other blocks schematic |
 | Cs (pF) | 1 | 1.1 | 0.9008 | model bench's hold_cap run, kit cap_cmim |
-| Parasitic capacitance at x (fF) | 98.4 | 57.7 | 140 | model bench's hold_cap run, extracted core, other blocks schematic |
+| Parasitic capacitance at x (fF) | 104 | 62.8 | 135 | model bench's hold_cap run, extracted core, other blocks schematic |
 
 Distortion comes from the OTA's gain falling toward the ends of the output range and, at
 slow_cold, from the track switches, whose resistance rises near mid-supply. The model holds both.
@@ -130,18 +151,18 @@ integral from 10 Hz is listed as well.
 | Figure (uV rms) | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
 | kT/C on Cs | 64.4 | 56.4 | 74.1 | model, Cs from the hold_cap run |
-| OTA in hold, 10 kHz to 100 MHz | 145 | 136 | 167 | model bench's noise run, extracted core, other blocks schematic |
-| OTA in hold, 10 Hz to 100 MHz | 190 | 164 | 381 | the same run |
-| Total, estimate | 159 | 147 | 183 | model |
+| OTA in hold, 10 kHz to 100 MHz | 117 | 119 | 140 | model bench's noise run, extracted core, other blocks schematic |
+| OTA in hold, 10 Hz to 100 MHz | 171 | 161 | 391 | the same run |
+| Total, estimate | 134 | 132 | 158 | model |
 
 ## Power and area
 
 | Figure | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
-| Supply power after calibration (uW) | 28 | 4.84 | 87.6 | cal bench, extracted core, other blocks schematic |
+| Supply power after calibration (uW) | 23.7 | 3.99 | 77 | cal bench, extracted core, other blocks schematic |
 
 The specification states power at typical only. The drawn OTA core with its trim DAC measures
-7405.5 um2 (ota_core.area_um2 of the ota_core sign-off). The calibration logic, routed by the
+6366.1 um2 (ota_core.area_um2 of the ota_core sign-off). The calibration logic, routed by the
 kit's stock OpenROAD flow, holds 1711 um2 of cells, with setup slack 1999.3 ns, hold
 slack 0.103 ns and 0 routing violations at the kit's slow and fast Liberty corners
 with a 5% derate. Those corners lie at 1.08 to 1.32 V, so the margin at 0.75 V is an estimate from

@@ -85,7 +85,7 @@ The ratios run from 2.7 to 4.35. The largest is nand2_1 falling into 50 fF.
 | Path | Slow Liberty | Estimate at 0.75 V, slow_cold | Against |
 |---|---|---|---|
 | Register to register (state[1] to trim_mag[1]): clock-to-Q, logic, setup and skew | 1.47 ns | 6.4 ns | the 10,000 ns period |
-| decision to trim_mag[1] | 2.17 ns | 9.5 ns | about 5,000 ns, from the phi2 strobe to the next phi1 edge |
+| decision to trim_mag[1] | 2.17 ns | 9.5 ns | the 200 ns gap from the strobe on phi2's falling edge to the next phi1 edge, less the comparator's decision: at most 68.6 ns at slow_cold over the nominal run and its 8 draws, which leaves at least 127.4 ns (cal bench, extracted core, clean-clone sign-off run on commit b69ca0b) |
 | clk pin to cal_int, tree included | 0.86 ns | 3.7 ns | 10 ns or more: the phase driver sets its S5 latch from phi1 at that point, once cal_int has settled |
 | clk pin to the other outputs | 0.83 to 0.89 ns | 3.6 to 3.9 ns | phi1's 4.8 us, before the phi2 strobe |
 

@@ -55,15 +55,33 @@ On a 90 us cut of the cal deck at typical (the first seven clocked cycles), ngsp
 - Every configuration: chgtol 1e-13 beside reltol 1e-4. It halved the user time of the cal, thd,
   linearity and startup runs at the three corners (38.0 against 19.0 CPU-minutes for the twelve
   runs on 8 cores).
-- cal and `make run`: no xtrtol. The cal bench first set xtrtol 7 and then 4, which saved about a
-  quarter of its time (168.6 s of CPU against 224.6 s at 1 for typical draw 12, each alone on an idle
-  machine). With chgtol 1e-13 beside it, 4 of the 99 cal runs of `make mismatch` stopped with
-  timestep too small at a phase edge at xtrtol 7 (typical draw 12, slow_cold draw 18, fast_hot draws
-  5 and 26, and fast_hot draw 5 of a sign-off run too), and 6 others at xtrtol 4 (typical draw 1,
-  slow_cold draws 12, 14 and 26, fast_hot draws 6 and 17). Each of the ten ran to the end at 1. Slow_cold
-  draw 14, cut to its first 6 us with the same 200 ns ceiling, no longer failed at 5.59 us, so the failures move with any change to
-  the step sequence, and no setting short of the tighter tolerance was shown to hold on every draw
-  (see the note on timestep too small on agnd).
+- cal and `make run`: chgtol 1e-14 (ngspice's own) in place of the configurations' 1e-13, with
+  xtrtol 7. With chgtol 1e-13 about one run in 25 stopped with timestep too small at a phase edge
+  at every truncation tolerance tried: 4 of the 99 cal runs of `make mismatch` at xtrtol 7, 6 at 4,
+  and one of the 27 runs of a clean-clone sign-off run at 1 (fast_hot draw 3). Run on the 27 decks of
+  that sign-off run, xtrtol 6, 5 and 3 each lost one deck too (fast_hot draws 1 and 2, typical
+  draw 2), and chgtol 3e-14 with xtrtol 7 lost fast_hot draw 7. chgtol 1e-14 with xtrtol 7 ran the
+  eight fast_hot decks whole, among them draws 3, 5 and 7 that had failed otherwise, at about 320 s
+  of CPU each with the machine full, about the time of chgtol 1e-13 with xtrtol 1. The sign-off run
+  named in the README ran all 27 with it (see the note on timestep too small on agnd).
+- trim: every code is reached along one DC sweep, which cut a run at fast_hot from 30.7 s to about
+  11 s (Trim bench settling in a wrong state on one draw).
+- model: the bench runs its independent simulations four at a time, the transistor THD run first,
+  so that its 43 simulations a corner no longer run one after another at the end of the sign-off run.
+  The figures did not move (typical, `signoff sim signoff/kettle_trim.toml model --corner typical`).
+
+## Cost that remains
+
+The clean-clone run of .ci/run on commit b69ca0b (the settings above) took 32.1 minutes and 235.6
+CPU-minutes of user time, measured with `time` around .ci/run on this 8-core machine, against the 30
+minutes and 120 CPU-minutes that CI is allowed; signoff's spec group took 29.5 of those minutes. The
+run before it, on commit 5e42c30 (the cal bench at a truncation tolerance of 1 and chgtol 1e-13, the
+model bench one simulation at a time, the trim bench one sweep a code), took 45.5 minutes and 237.8
+CPU-minutes. Summed from the run folders' times on b69ca0b, the cal bench's 27 runs took 156.8
+minutes (about 5.8 minutes each with the machine full), diode_loop's 27 runs 22.6, thd 17.6 and the
+model bench 21.0 of wall time with four of its simulations at a time. The cal bench alone is over
+the CPU budget at every setting that ran all of its draws, so the budget is not met; signoff/pending
+holds it as ci_time.
 
 ## Figures before and after
 

@@ -30,9 +30,9 @@ slow_cold and the typical power budget close together with a self-biased core:
 
 | Figure | Value | Run |
 |---|---|---|
-| GBW into 2 pF, slow_cold | 0.749 MHz (first cut), 1.04 MHz (now) | openloop bench, slow_cold; schematic, then extracted core in the CI run on 5862e30 |
-| DC gain, slow_cold / typical / fast_hot | 58.6 / 54.5 / 50.9 dB | openloop bench, extracted core, CI run on 5862e30 |
-| Whole-stage supply power, typical, after calibration | 28.0 uW | cal bench, typical, extracted core, CI run on 5862e30 |
+| GBW into 2 pF, slow_cold | 0.749 MHz (first cut), 0.555 MHz (now) | openloop bench, slow_cold; schematic, then extracted core in the clean-clone sign-off run on commit b69ca0b |
+| DC gain, slow_cold / typical / fast_hot | 51.2 / 50.2 / 49.2 dB | openloop bench, extracted core, clean-clone sign-off run on commit b69ca0b |
+| Whole-stage supply power, typical, after calibration | 23.7 uW | cal bench, typical, extracted core, clean-clone sign-off run on commit b69ca0b |
 
 The current-regulated supply that was held in reserve in case they did not (Design review, cases 9
 and 12) is therefore not adopted. It would also have been the wrong fallback. Holding the inverter
@@ -68,6 +68,14 @@ pole at a must stay above the loop's crossover with the 44 fF of wiring that the
 a. Its conductance lowers the loop gain too, which the crossover ratio can afford now that the
 output stage lowered the hold crossover. The record of the margin over mismatch is in the failure
 note Super-diode loop margin over mismatch.
+
+I6' is twice the output stage's input NMOS XMN5 (0.3/3.1 um in one finger) against twice the
+0.8/1 um PMOS that balances XMN5 (1.6/1 um), so it carries no current where the output stage
+balances, and a copy of I6 with its gate at agnd sits on z and carries I6's idle current there. The
+two loads on z thus match those on a at every process skew, which cut the systematic offset at the
+skewed corners to at most 5 mV at x (failure note Untrimmed offset beyond the trim's reach at the
+skewed corners). They add conductance on z, which lowers the first stage's gain and the hold
+crossover by about 17% at slow_cold.
 
 I6' has a switch in each of its sources (NMOS 4/0.3 um and PMOS 8/0.3 um in four fingers each),
 driven from the core's zload pin. The switches sit at the rails, so they add nothing on z, and
@@ -106,7 +114,13 @@ long NMOS, with its gate at AGND and the lowest threshold of the lv devices, sat
 inversion and left saturation early. The output NMOS is now a mirrored device: the NMOS on z feeds a
 PMOS mirror and an NMOS mirror (XMP7 with XMP7M, 1/1 um, and XMN7 with XMN5O, 0.5/2.5 um), and the
 mirrored NMOS, whose gate sits near 0.3 V at every corner, drives the output. The PMOS on z still
-drives the output directly. Only the two output devices see the output swing. The failure note
+drives the output directly. Only the two output devices see the output swing. Both output currents
+run at 0.8 of those at which XMN5 and a 0.8 um PMOS balance (XMP5 0.64/1 um, XMN5O 0.4/2.5 um
+against 0.5/2.5 um for XMN7), which lowers the hold crossover by the same factor, so the hold loop
+keeps 50 degrees at the set-side full-scale code (failure note Hold loop margin at the set-side
+full-scale code). The GBW at slow_cold pays for it: 0.555 MHz into 2 pF (clean-clone sign-off run on commit b69ca0b), under the
+plan's budget of 0.75 MHz and above the specification's 0.5 MHz, which keeps the comparator's
+integration gain 2 pi GBW t_int near 17 over 4.8 us. The failure note
 Output stage gain toward the rails holds the attempts that did not reach this.
 
 In track both output devices are off (the mirror gate pulled low, the PMOS source opened), and S6

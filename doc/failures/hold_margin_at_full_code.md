@@ -30,62 +30,69 @@ closed-loop pole. At sf_cold the PMOS dominates gm of I1 at every code (81, 109 
 +31 and -31), so there the crossover moves both ways.
 
 These figures come from scratch decks built on the run folder of the hold_loop bench (extracted
-core). The decks read gm from the device instances at each code, open the loop at the OTA input
+core), which the project does not keep. The decks read gm from the device instances at each code, open the loop at the OTA input
 with x loaded by 50 fF, and drive an AC current into z. The opened loop gives 1.31, 1.81 and 1.30
 MHz and 62.0, 49.8 and 62.2 degrees, within 6% and 1.2 degrees of the bench.
 
 ## Fix
 
-The hold crossover is lowered by 0.7 at every corner, and I1 is left alone. XMP5 goes from 0.8 to
-0.56 um, XMP7M from 1 to 0.7 um beside XMP7, and XMN7 with XMN5O from 0.5 to 0.35 um. Both output
-currents then fall by 0.7 and the output conductance with them, so the gain stays and z balances
-where it did. The ratio is taken in the PMOS mirror because XMP5 is a PMOS as well, so the two
-narrow-width shifts match at every process skew. XMP7 and XMP7M now take two strips, the output
-PMOS row is reordered to keep its routing channel, and the core measures 6,390.6 um2.
+The hold crossover is lowered at every corner, and I1 is left alone. Two changes lower it together.
 
-Holding the crossover through the conductance at z was ruled out. The DAC's bank on z adds only
-0.18 uS of the 4.58 uS there, its conductance falls on the set side, and the set side alone would
-need about 2 uS more. Changing the inversion level of I1 would move the offset, matching and noise
-of the whole input pair.
+- The load twins that cut the systematic offset (Untrimmed offset beyond the trim's reach at the
+  skewed corners) add conductance on z, which lowers the first stage's gain and the crossover by
+  17% at slow_cold (1.27 to 1.06 MHz at 1 pF, code 0).
+- Both output currents run at 0.8 of those at which XMN5 and a 0.8 um XMP5 balance: XMP5 is
+  0.64 um and XMN5O is 0.4 um against 0.5 um for XMN7. z therefore balances where it did, where I6'
+  carries nothing, and the output conductance falls with the current, so the gain stays. The ratio
+  sits in the NMOS pair, because the row of the output NMOS has room for a second strip while the
+  PMOS row does not. XMP5's narrow-width shift is then not matched by the mirror, which moves the
+  offset at x by about -0.3 mV at the fs crossings (fs_cold -4.66 to -5.01 mV, fs_hot -2.95 to
+  -3.27 mV), well inside the trim's margin.
+
+The core measures 6,366.1 um2.
 
 | Extracted core, 1 pF unless given | Before | After |
 |---|---|---|
-| hold_loop pm_deg, slow_cold, nominal | 51.0 | 61.1 |
-| hold_loop pm_deg, slow_cold, 16 draws | 45.1 to 61.0 | 54.5 to 65.6 |
-| hold_loop pm_deg, sf_cold, nominal | 49.8 | 58.3 |
-| hold_loop pm_deg, sf_cold, 16 draws | 45.7 to 54.5 | 54.3 to 62.3 |
-| hold_loop pm_deg, typical / fast_hot, 8 draws | 55.6 to 60.6 / 58.0 to 60.2 | 62.9 to 67.2 / 65.2 to 67.0 |
-| hold_loop pm_deg at 2 and 5 pF, slow_cold | 66.8, 79.8 | 73.3, 82.8 |
-| hold crossover at code 0 and +31, slow_cold (MHz) | 1.27, 1.71 | 0.91, 1.25 |
-| GBW into 2 pF, typical / slow_cold / fast_hot (MHz) | 3.69 / 0.852 / 6.75 | 2.72 / 0.603 / 5.04 |
-| gain_25_db / gain_75_db, fast_hot | 45.4 / 42.4 | 45.4 / 42.5 |
-| super-diode over hold crossover, slow_cold, +31, alone / both loops | 3.39 / 2.71 | 4.66 / 3.99 |
-| trim_margin_mv, fast_hot / fs_cold / fs_hot | 23.96 / 18.50 / 23.41 | 23.90 / 18.51 / 23.45 |
-| thd_dbc, fast_hot | -54.9 | -54.6 |
+| hold_loop pm_deg, slow_cold, nominal | 51.0 | 66.3 |
+| hold_loop pm_deg, slow_cold, 16 draws | 45.1 to 61.0 | 61.1 to 70.7 |
+| hold_loop pm_deg, sf_cold, nominal | 49.8 | 58.0 |
+| hold_loop pm_deg, sf_cold, 16 draws | 45.7 to 54.5 | 53.7 to 61.7 |
+| hold_loop pm_deg at 1, 2 and 5 pF, typical | 57.7, 69.8, 80.4 | 63.4, 73.5, 82.4 |
+| hold_loop pm_deg at 1, 2 and 5 pF, slow_cold | 51.0, 66.8, 79.8 | 66.3, 76.6, 84.3 |
+| hold_loop pm_deg at 1, 2 and 5 pF, fast_hot | 59.0, 70.2, 80.3 | 63.6, 73.2, 82.0 |
+| GBW into 2 pF, typical / slow_cold / fast_hot (MHz) | 3.69 / 0.852 / 6.75 | 2.95 / 0.555 / 5.71 |
+| super-diode over hold crossover at +31, slow_cold | 3.39 | 5.51 |
 
-The hold figures were made with these commands, and the others with the same pattern for
-openloop, trim, diode_loop and thd:
+The margin is the least of codes 0, +31 and -31. The commands were:
 
 ```
-signoff sim signoff/kettle_trim.toml hold_loop --corner slow_cold --at cload=1p --samples 16 -j 3
-signoff sim benches/crossings/crossings.toml hold_loop --corner sf_cold --at cload=1p --samples 16 -j 3
-signoff sim signoff/kettle_trim.toml hold_loop --corner typical,fast_hot --at cload=1p --samples 8 -j 3
+signoff sim signoff/kettle_trim.toml hold_loop --corner typical,slow_cold,fast_hot --at cload=1p,2p,5p
+signoff sim signoff/kettle_trim.toml openloop diode_loop --corner typical,slow_cold,fast_hot
+make mismatch
 ```
 
-Note that the draws are not the same devices before and after. Each fixed-seed draw follows the
-order of the extracted netlist, which a redrawn core changes.
+`make mismatch` runs the 16 draws at slow_cold and at sf, -20 C, 0.75 V and records them in the
+mismatch record. Note that the draws are not the same devices before and after. Each fixed-seed
+draw follows the order of the extracted netlist, which a redrawn core changes.
 
-The thd bench no longer sets KLU. On the reordered core KLU took 42,489 Newton iterations for the
-first 60 us against 13,007 with the default solver, for the same time points, and the full run at
-fast_hot took 925 s against 369 s without it.
+The GBW at slow_cold falls to 0.555 MHz, 11% above the specification's 0.5 MHz. Its margin and the
+hold loop's margin were traded against each other, and a larger current ratio would give GBW for
+margin on the worst sf_cold draw.
 
 ## What did not work
 
-Scaling XMN5O against XMN7 (0.35 and 0.5 um) together with XMP5 met the margin (53.5 and 53.9
-degrees on the worst of 16 draws at slow_cold and sf_cold). It moved the offset by -0.6 mV at fs,
--20 C and at fs, 85 C, which cut the trim margin there from 18.50 to 17.83 mV and from 23.41 to
-22.75 mV. XMP5's PMOS narrow-width shift was then balanced by an NMOS one, and the two differ with
-the process skew. The PMOS ratio costs about 1.4 degrees against it on the same draw (60.7 against
-62.1 at +31 on the nominal draw at slow_cold), because the pull-down mirror runs at 0.7 of its
-current and its pole at ga is slower. Splitting XMP7 and XMP7M into two strips in the old row order
-added a routing track and made the core 6,464 um2.
+- The ratio of 0.7 in the PMOS mirror (XMP5 0.56 um, XMP7M 0.7 um of XMP7, XMN7 and XMN5O 0.35 um),
+  without the load twins, met the margin (54.5 and 54.3 degrees on the worst of 16 draws at
+  slow_cold and sf_cold) with GBW at 0.603 MHz at slow_cold. Together with the load twins it would
+  leave about 0.49 MHz (0.70 MHz times 0.7, an estimate), under the specification's 0.5 MHz, and
+  XMP7 and XMP7M in two strips of the PMOS row made the core 6,480 um2, over the core's bound of
+  6,415.1 um2.
+- A ratio of 0.75 without the load twins left 51.1 degrees on the worst slow_cold draw.
+- Lowering the current of XMN5 by its length instead (3.875 and 3.645 um for 0.8 and 0.85, with
+  I6' following it), together with the load twins, moved the sf_cold crossover by only 5% at 1 pF
+  (3.43 to 3.27 MHz at code 0), because the longer NMOS has the lower threshold. The worst of 16
+  sf_cold draws gave 45.7 and 48.0 degrees.
+- The load twins alone left 47.6 degrees on the worst of 16 sf_cold draws (51.8 nominal), while
+  slow_cold held 53.7.
+
+The thd bench no longer sets KLU (KLU in the calibration bench).

@@ -38,11 +38,28 @@ no xtrtol; itl4 30 did not help. xtrtol 4 was taken, and the next `make mismatch
 runs the same way (typical draw 1, slow_cold draws 12, 14 and 26, fast_hot draws 6 and 17), one of
 them during the supply ramp at 5.59 us.
 
-Cause: the same Newton failure at a busy edge as above. A longer truncation tolerance lets the step
-that reaches an edge grow, and which run meets a failing step then depends on the whole step
-sequence: slow_cold draw 14, cut to its first 6 us with the same 200 ns ceiling, no longer failed at
+Cause: not found. The failures look like the same Newton failure at a busy edge as above, and which
+run meets one depends on the whole step sequence: slow_cold draw 14, cut to its first 6 us with the same 200 ns ceiling, no longer failed at
 5.59 us.
 
-Fix: the cal bench and `make run` set no xtrtol, so the tolerance stays at 1 where ngspice puts it
-for XSPICE devices, and chgtol 1e-13 stays. All ten failing runs ran to the end that way, at about
-1.33 times the CPU time of xtrtol 4 (224.6 s against 168.6 s for typical draw 12 alone).
+A clean-clone sign-off run with the tolerance at 1 (commit 5e42c30) then lost fast_hot draw 3 at
+125.103 us, a phi2 edge again. Since the failures are deterministic for a given deck, the 27 decks of
+that run were rerun with other settings: xtrtol 6, 5 and 3 each lost one of them (fast_hot draw 1 at
+135.103 us, fast_hot draw 2 at 109.901 us and typical draw 2 at 100.117 us), and chgtol 3e-14 with
+xtrtol 7 lost fast_hot draw 7 at the first phi2 edge, 25.102 us.
+
+What was tried on typical draw 1 at xtrtol 4, cut to 36 us with the same 200 ns ceiling, which
+failed at 35.1029 us (2.9 ns into a phi2 edge) like the whole run: gmin 1e-11, itl4 100, abstol
+1e-11, rshunt 1e12 and trapezoidal integration all failed at the same instant, and rshunt 1e12 did
+not save fast_hot draw 5 at xtrtol 7 or slow_cold draw 26 at xtrtol 4 either. The comparator's
+decision did not move near that instant, so no event of the logic falls there. 10 ohm in place of
+the 1 kohm phase sources and xtrtol 2 or 3 ran past it, which shows only that the instant moves with
+the step sequence. Every failure so far fell before the calibration ends (5.6 to 145.1 us), and the
+benches without the logic (thd, linearity, startup) have not failed at the same tolerances.
+
+Fix: the cal bench and `make run` set chgtol back to ngspice's own 1e-14, under which the 96 draws
+of the earlier core had all run, and xtrtol 7. On the eight fast_hot decks of the sign-off run,
+three of which had failed under other settings, it ran every one whole, at about 320 s of CPU each
+with the machine full, about the time of chgtol 1e-13 at xtrtol 1. The sign-off run named in the
+README ran its 27 cal runs with it. The cause is still not found, and a draw that this run did not
+hold may still stop: `make mismatch` counts such runs as failed runs.

@@ -42,9 +42,11 @@ The two terms have the same sign at every corner, so neither can be set against 
 Each load now has a twin on the other node, as the trim units already have.
 
 - I6' is sized as two of the output stage's input devices in parallel (NMOS 0.3/3.1 um, twice
-  XMN5, PMOS 1.6/1 um, twice XMP5). It carries no current where the output stage balances, so z
-  rests there with x at AGND, and the balance point reaches x only through the output
-  conductances on z.
+  XMN5, PMOS 1.6/1 um, twice the 0.8 um PMOS that balances XMN5). It carries no current where the
+  output stage balances, so z rests there with x at AGND, and the balance point reaches x only
+  through the output conductances on z. The output stage now runs at 0.8 of that current, with
+  XMP5 at 0.64 um and the output NMOS mirror at the same ratio (Hold loop margin at the set-side
+  full-scale code), so the balance point does not move.
 - A copy of I6 with its gate at agnd (XMN6C, XMP6C) sits on z and carries I6's idle current
   there.
 
@@ -128,5 +130,35 @@ extracted core) ends at code 4 on the clear side with 0.53 mV at the held output
 error. The copy of I6 draws its own idle current, which raises the core current by about 4% at
 typical and 5% at fast_hot (from dac_share_pct, with the DAC's own current unchanged).
 
-The output stage's input devices and I6' are now one design. If XMN5 or XMP5 changes, I6' must
-follow it as twice its size, or the balance term returns.
+The output stage's input devices and I6' are now one design. If XMN5 or the balance ratio of the
+output stage changes, I6' must follow it, or the balance term returns.
+
+## After the hold loop's change
+
+The output stage's current ratio of 0.8 came after the figures above. On the final core (commit
+7ea7d21, extracted) the trim bench gives:
+
+| Corner | Offset (mV) | Margin (mV) |
+|---|---|---|
+| typical | -1.11 | 35.9 |
+| slow_cold | -0.87 | 37.2 |
+| fast_hot | +0.84 | 33.7 |
+| fs_cold | -5.01 | 31.8 |
+| sf_cold | +0.13 | 32.0 |
+| fs_hot | -3.27 | 28.7 |
+| sf_hot | +1.44 | 28.5 |
+
+On 16 draws at the four crossings (`make mismatch`, which runs the command above with
+`--samples 16`):
+
+| Corner | Untrimmed offset at x (mV) | Its sigma (mV) | Least margin (mV) | Mean margin (mV) | Beyond the reach |
+|---|---|---|---|---|---|
+| fs_cold | -11.5 to +7.8 | 5.7 | 27.1 (draw 15) | 31.5 | 0 |
+| sf_cold | -5.1 to +7.1 | 3.7 | 26.5 (draw 14) | 33.0 | 0 |
+| fs_hot | -8.7 to +3.3 | 3.8 | 23.8 (draw 10) | 27.2 | 0 |
+| sf_hot | -4.3 to +8.6 | 3.8 | 22.2 (draw 14) | 28.1 | 0 |
+
+No draw lies beyond the reach. The least margin over the draws, 22.2 mV at sf_hot, is under the
+25 mV that the row asks of the nominal draw, as 16 draws of a sigma near 4 mV should give; the row
+judges the nominal draw against 4 sigma of the offset, so that the draws keep a margin.
+
