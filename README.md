@@ -90,9 +90,17 @@ failure of the simulation and not of the circuit (doc/failures/timestep_agnd.md)
 kept 61.1 to 70.7 deg at 1 pF over 16 draws at slow_cold and 53.7 to 61.7 deg at sf, -20 C,
 0.75 V, the least of codes 0, +31 and -31 on each draw. The trim's margin over the untrimmed
 offset was at least 27.1 / 26.5 / 23.8 / 22.2 mV on 16 draws at fs and sf, -20 C and 85 C, so no
-draw lay beyond the reach. The crossings record (doc/crossings.md) and the model record
-(doc/model.md) were run on earlier cores (commits 6756351 and older) and were not rerun on this
-one; the calibration at sf and fs, -20 C, 0.75 V was rerun alone on this core (`signoff sim benches/crossings/crossings.toml cal --corner sf_cold,fs_cold` on commit 88c1ebb: code 0 and -0.73 mV at the held output at sf, code -4 and +0.14 mV at fs).
+draw lay beyond the reach. `make crossings` ran every bench of the stage at the ten crossings of supply, temperature,
+process and passives on this core (doc/crossings.md, commit 8670ee6, whose circuits and benches
+are those of b69ca0b): every row held there but supply power, whose limit is at typical alone
+(76.8 uW with fast MOS and slow passives). The least margins were 57.95 deg for the hold loop (sf, -20 C,
+1 pF), 55.8 deg for the super-diode loop (sf, 85 C), 0.676 MHz of GBW (slow MOS with fast
+passives), 48.1 dB of gain (fs, -20 C) and 28.5 mV of trim margin (sf, 85 C); the held offset
+after calibration was at most 0.73 mV (sf, -20 C, code 0). With inputs at 2% and 98% of the supply,
+outside the specified 15% to 85%, x stays at least 51 mV inside the rails while the held error
+reaches 19.7 mV at fast_hot as the output nears the rail. With AGND 10 mV above or below
+mid-supply the offset after calibration stays at or below 0.82 mV. The model record (doc/model.md,
+64 draws) is from an earlier core and was not rerun.
 
 The sign-off run is over its budget. It took 32.1 minutes and 235.6 CPU-minutes against 30 minutes
 and 120 CPU-minutes, and the cal bench's 27 runs alone take about 157 CPU-minutes. The shorter
