@@ -28,8 +28,11 @@ def stage_deck(corner):
     body = body.replace('sim_args=["$ROOT/build/rtl/cal_seq_cosim.vvp"]', 'sim_args=["cal_seq_cosim.vvp"]')
     if "$ROOT" in body:
         raise RuntimeError("the cal bench names $ROOT where it cannot be resolved")
-    # the truncation tolerance of the cal bench, whose charge tolerance comes with its body
-    control = (".control\nsave " + " ".join(SIGNALS) + "\nset xtrtol=7\nrun\n"
+    # the cal bench's own truncation tolerance; its charge tolerance comes with its body
+    tolerances = re.findall(r"^set xtrtol=\S+$", body, flags=re.M)
+    if len(tolerances) != 1:
+        raise RuntimeError("the cal bench sets no single xtrtol for the stage run to take")
+    control = (".control\nsave " + " ".join(SIGNALS) + "\n" + tolerances[0] + "\nrun\n"
                "wrdata stage.txt " + " ".join(SIGNALS) + "\n.endc\n.end\n")
     body = re.sub(r"\.control.*", control, body, flags=re.S)
     levels = ngspice.ROOT / "benches" / "levels.param"
