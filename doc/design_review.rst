@@ -359,3 +359,9 @@ was built, and both were worked through by calculation. Row 11 uses the inverter
      - The conventional converter has the core's devices, so the comparison differs in the
        converter alone. The stage's inputs stay at AGND, which moves by at most about 8 mV.
      - make cmrr
+   * - F1
+     - The documents gave the 2 mV offset rows without saying that they hold only at the
+       calibration's own supply and temperature.
+     - minor
+     - Datasheet and README say so, and to calibrate again after a move.
+     - reading the documents

@@ -14,6 +14,11 @@ from kettle_trim import ngspice
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("typical", "slow_cold", "fast_hot")
 SOURCES = {"configured": "extracted", "layout": "extracted", "schematic": "extracted core, other blocks schematic"}
+# rows read after a calibration at the corner where they are read; the code is held while supply
+# and temperature move, and the offset moves with them (Calibration, on the page)
+CALIBRATED_ROWS = {"offset_trimmed", "offset_trimmed_mismatch", "offset_yield_stretch",
+                   "function_typical", "function"}
+CALIBRATED = ", calibrated at the same supply and temperature"
 
 
 def log(text):
@@ -150,6 +155,9 @@ def main(argv=None):
     log(f"reading {spec}")
     values = read_values(spec / "values.csv")
     rows = rows_of(ROOT / "signoff" / "kettle_trim.toml")
+    unknown = CALIBRATED_ROWS - {row["name"] for row in rows}
+    if unknown:
+        raise ValueError(f"no such rows in signoff/kettle_trim.toml: {', '.join(sorted(unknown))}")
     figures = {(bench, corner): read_figures(spec / bench / corner / log_name)
                for bench, log_name in (("cal", "run.log"), ("model", "command.log"), ("trim", "run.log"),
                                        ("openloop", "run.log"), ("linearity", "post.log"), ("startup", "run.log"))
@@ -174,7 +182,8 @@ def main(argv=None):
         bench = row["figure"].split(".")[0]
         source = {"model": "model", "logic": "RTL in Icarus", "flow": "routed logic, kit Liberty"}.get(bench) or \
             ", ".join(sorted(SOURCES.get(netlist, netlist) for netlist in netlists)) or "not run"
-        table.append(f"| {row['about']} | {limit_text(row)} | {' | '.join(cells)} | {source} | {bench} |")
+        about = row["about"] + (CALIBRATED if row["name"] in CALIBRATED_ROWS else "")
+        table.append(f"| {about} | {limit_text(row)} | {' | '.join(cells)} | {source} | {bench} |")
 
     def per_corner(bench, name, digits=3):
         return " | ".join(number(figures[bench, corner].get(name), digits) for corner in CORNERS)
@@ -277,7 +286,8 @@ interface in IHP SG13G2. It samples its input rail to rail on a 1 pF cap_cmim ca
 is high, then flips the capacitor around an inverter-based OTA while phi2 is high, so the held
 output repeats the sampled input into the 2 pF sampling capacitor of your ADC. The OTA is not
 autozeroed. At power-up a successive-approximation search sets a 6-bit sign-magnitude current
-trim that removes its offset, and the stage then runs without further calibration.
+trim that removes its offset at the supply and temperature where it runs, and the stage then keeps
+that code until it is calibrated again.
 
 Unless a section names another record, every figure on this page comes from {run}. Rows marked "extracted core, other blocks schematic"
 simulate the drawn and extracted OTA core with the sampler, the phase driver and the comparator
@@ -330,6 +340,11 @@ after phi2 falls, so the search trims the OTA's offset and S2's pedestal togethe
 while the decision matches the sign. After the last bit the rounding unit (half a step) is added
 and done rises, 15 cycles after the release. The code stays until the next power-up.
 
+The offset rows hold at the supply and temperature at which the calibration ran. The code is
+kept while they change, and the offset moves with them, so a move from the calibration point
+toward the ends of the ranges can take it beyond 2 mV. Pulse cal_seq's rst_n low to calibrate
+again after such a move; the stage takes AGND in place of vin until done rises.
+
 ## Specification rows
 
 Each figure is the worst at its corner, over the mismatch draws and load points that the row
@@ -339,6 +354,8 @@ fast_hot is ff, 0.85 V, 85 C, with fast passives.
 {rows}
 
 ## Offset before and after trim
+
+Every trimmed figure is calibrated at the same supply and temperature as it is read (Calibration).
 
 | Figure | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|

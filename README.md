@@ -43,8 +43,8 @@ around .ci/run; SIGNOFF PASS for both configurations), and the others from the r
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Offset after calibration, nominal draw, signed | at most 2 mV | +0.46 mV | -0.35 mV | +0.09 mV | CI, cal |
-| Offset after calibration, 8 mismatch draws, magnitude | at most 2 mV | 0.07 to 0.52 mV | 0.04 to 0.95 mV | 0.08 to 0.67 mV | CI, cal |
+| Offset after calibration at the same supply and temperature, nominal draw, signed | at most 2 mV | +0.46 mV | -0.35 mV | +0.09 mV | CI, cal |
+| Offset after calibration at the same supply and temperature, 8 mismatch draws, magnitude | at most 2 mV | 0.07 to 0.52 mV | 0.04 to 0.95 mV | 0.08 to 0.67 mV | CI, cal |
 | Signed offset over the 8 draws, mean and sigma | | -0.05, 0.38 mV | -0.08, 0.46 mV | +0.06, 0.46 mV | CI, cal |
 | Trimmed offset met by 99% of 10,000 model draws (stretch) | at most 1.5 mV | 0.66 mV | 0.82 mV | 0.70 mV | CI, model |
 | Calibration cycles from reset release | at most 16 | 14.99 | 14.99 | 14.99 | CI, cal |
@@ -64,7 +64,7 @@ around .ci/run; SIGNOFF PASS for both configurations), and the others from the r
 | Supply power after calibration | at most 40 uW | 23.7 uW | 3.99 uW | 77.0 uW | CI, cal (the limit is at typical) |
 | Trim DAC and dummy bank, share of the core current | at most 20% typical, 33% fast_hot (plan) | 17.8% | 9.9% | 27.8% | CI, cal |
 | Largest AGND excursion from its source during a run | | 4.64 mV | 3.22 mV | 7.86 mV | CI, cal |
-| Largest held-sample error, 15%, 50%, 85% | at most 7.5 mV | 1.64 mV | 1.13 mV | 2.83 mV | CI, cal |
+| Largest held-sample error after calibration at the same supply and temperature, 15%, 50%, 85% | at most 7.5 mV | 1.64 mV | 1.13 mV | 2.83 mV | CI, cal |
 | Trim reach from code 0, weaker sign, at x | at least 24 mV | 30.7 mV | 34.7 mV | 34.6 mV | CI, trim |
 | Trim reach toward the correcting side less the untrimmed offset | at least 25 mV (own row) | 35.9 mV | 37.2 mV | 33.7 mV | CI, trim |
 | Untrimmed offset at x, nominal draw | | -1.11 mV | -0.87 mV | +0.84 mV | CI, trim |
@@ -74,7 +74,11 @@ around .ci/run; SIGNOFF PASS for both configurations), and the others from the r
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | CI, logic |
 | Routed logic: setup slack, hold slack, routing violations | at least 0, at least 0, 0 | 1999 ns, 0.103 ns, 0 | | | CI, flow |
 
-Every binding row is met at every corner. signoff/pending lists what is not met: the
+Every binding row is met at every corner. Each figure after calibration is read at the supply and
+temperature at which the calibration ran. The code is kept while they change, and the offset moves
+with them, so a move from the calibration point toward the ends of the ranges can take it beyond
+2 mV; reset cal_seq to calibrate again after such a move (Kettle-Trim datasheet, Calibration).
+signoff/pending lists what is not met: the
 programmable-gain variant, which the specification names as later work and which is not built,
 and the time of the sign-off run itself (below).
 

@@ -6,7 +6,8 @@ interface in IHP SG13G2. It samples its input rail to rail on a 1 pF cap_cmim ca
 is high, then flips the capacitor around an inverter-based OTA while phi2 is high, so the held
 output repeats the sampled input into the 2 pF sampling capacitor of your ADC. The OTA is not
 autozeroed. At power-up a successive-approximation search sets a 6-bit sign-magnitude current
-trim that removes its offset, and the stage then runs without further calibration.
+trim that removes its offset at the supply and temperature where it runs, and the stage then keeps
+that code until it is calibrated again.
 
 Unless a section names another record, every figure on this page comes from the clean-clone run of .ci/run (make test) on commit b69ca0b, which took 32.1 minutes of wall time and 235.6 CPU-minutes on 8 cores. Rows marked "extracted core, other blocks schematic"
 simulate the drawn and extracted OTA core with the sampler, the phase driver and the comparator
@@ -59,6 +60,11 @@ after phi2 falls, so the search trims the OTA's offset and S2's pedestal togethe
 while the decision matches the sign. After the last bit the rounding unit (half a step) is added
 and done rises, 15 cycles after the release. The code stays until the next power-up.
 
+The offset rows hold at the supply and temperature at which the calibration ran. The code is
+kept while they change, and the offset moves with them, so a move from the calibration point
+toward the ends of the ranges can take it beyond 2 mV. Pulse cal_seq's rst_n low to calibrate
+again after such a move; the stage takes AGND in place of vin until done rises.
+
 ## Specification rows
 
 Each figure is the worst at its corner, over the mismatch draws and load points that the row
@@ -67,8 +73,8 @@ fast_hot is ff, 0.85 V, 85 C, with fast passives.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| Held-output offset after calibration, input at AGND, comparator error included | at most 2 mV | 0.4623 | 0.3541 | 0.091 | extracted core, other blocks schematic | cal |
-| Held-output offset after calibration on each fixed-seed mismatch draw | at most 2 mV | 0.5157 | 0.9495 | 0.6736 | extracted core, other blocks schematic | cal |
+| Held-output offset after calibration, input at AGND, comparator error included, calibrated at the same supply and temperature | at most 2 mV | 0.4623 | 0.3541 | 0.091 | extracted core, other blocks schematic | cal |
+| Held-output offset after calibration on each fixed-seed mismatch draw, calibrated at the same supply and temperature | at most 2 mV | 0.5157 | 0.9495 | 0.6736 | extracted core, other blocks schematic | cal |
 | Clock cycles from reset release to calibration done | at most 16 cycles | 14.99 | 14.99 | 14.99 | extracted core, other blocks schematic | cal |
 | Open-loop DC gain at mid-supply output | at least 40 dB | 50.24 | 51.2 | 49.19 | extracted | openloop |
 | Held-output gain, best-fit slope for inputs from 15% to 85% of the supply | at least 0.985, at most 1 | 0.996 | 0.9969 | 0.9929 | extracted core, other blocks schematic | linearity |
@@ -77,9 +83,9 @@ fast_hot is ff, 0.85 V, 85 C, with fast passives.
 | Hold-phase loop phase margin, loads from 1 to 5 pF | at least 50 deg | 63.38 | 66.26 | 63.62 | extracted core, other blocks schematic | hold_loop |
 | Supply power after calibration | at most 40 uW | 23.69 |  |  | extracted core, other blocks schematic | cal |
 | THD of held samples, stretch goal | at most -50 dBc (stretch) | -70.74 | -54.93 | -55.64 | extracted core, other blocks schematic | thd |
-| Trimmed offset met by 99% of model draws, stretch goal | at most 1.5 mV (stretch) | 0.6577 | 0.8227 | 0.7043 | model | model |
-| Largest held-sample error after calibration, inputs at 15%, 50% and 85% of the supply, typical corner | at most 7.5 mV | 1.644 |  |  | extracted core, other blocks schematic | cal |
-| Largest held-sample error after calibration, inputs at 15%, 50% and 85% of the supply | at most 7.5 mV | 1.644 | 1.127 | 2.829 | extracted core, other blocks schematic | cal |
+| Trimmed offset met by 99% of model draws, stretch goal, calibrated at the same supply and temperature | at most 1.5 mV (stretch) | 0.6577 | 0.8227 | 0.7043 | model | model |
+| Largest held-sample error after calibration, inputs at 15%, 50% and 85% of the supply, typical corner, calibrated at the same supply and temperature | at most 7.5 mV | 1.644 |  |  | extracted core, other blocks schematic | cal |
+| Largest held-sample error after calibration, inputs at 15%, 50% and 85% of the supply, calibrated at the same supply and temperature | at most 7.5 mV | 1.644 | 1.127 | 2.829 | extracted core, other blocks schematic | cal |
 | Phase margin of the super-diode local loop | at least 50 deg | 59.77 | 61.59 | 60.08 | extracted core, other blocks schematic | diode_loop |
 | Phase margin of the super-diode local loop on each fixed-seed mismatch draw | at least 50 deg | 55.3 | 54.6 | 58.21 | extracted core, other blocks schematic | diode_loop |
 | Settling of the self-biased core after the supply reaches 90% | at most 50 us | 1.35 | 2.35 | 1.85 | extracted core, other blocks schematic | startup |
@@ -93,6 +99,8 @@ fast_hot is ff, 0.85 V, 85 C, with fast passives.
 | Trim reach toward the side that corrects the untrimmed offset, less that offset, at the OTA input | at least 25 mV | 35.88 | 37.21 | 33.73 | extracted | trim |
 
 ## Offset before and after trim
+
+Every trimmed figure is calibrated at the same supply and temperature as it is read (Calibration).
 
 | Figure | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
