@@ -74,6 +74,13 @@ def limit_text(row):
     return ", ".join(parts) + (" (stretch)" if row.get("stretch") else "")
 
 
+def check_calibrated_rows(rows):
+    """Raise ValueError if a name in CALIBRATED_ROWS is not a row of the configuration."""
+    unknown = CALIBRATED_ROWS - {row["name"] for row in rows}
+    if unknown:
+        raise ValueError(f"no such rows in the configuration: {', '.join(sorted(unknown))}")
+
+
 def number(value, digits=3):
     if value is None:
         return "not run"
@@ -155,9 +162,7 @@ def main(argv=None):
     log(f"reading {spec}")
     values = read_values(spec / "values.csv")
     rows = rows_of(ROOT / "signoff" / "kettle_trim.toml")
-    unknown = CALIBRATED_ROWS - {row["name"] for row in rows}
-    if unknown:
-        raise ValueError(f"no such rows in signoff/kettle_trim.toml: {', '.join(sorted(unknown))}")
+    check_calibrated_rows(rows)
     figures = {(bench, corner): read_figures(spec / bench / corner / log_name)
                for bench, log_name in (("cal", "run.log"), ("model", "command.log"), ("trim", "run.log"),
                                        ("openloop", "run.log"), ("linearity", "post.log"), ("startup", "run.log"))
@@ -338,7 +343,7 @@ phi1 and S2 opens on phi1e exactly as in track, so its charge lands on x as it d
 hold. The park is released as phi2 rises, the OTA integrates for 4.8 us, and the comparator decides
 after phi2 falls, so the search trims the OTA's offset and S2's pedestal together. A bit is kept
 while the decision matches the sign. After the last bit the rounding unit (half a step) is added
-and done rises, 15 cycles after the release. The code stays until the next power-up.
+and done rises, 15 cycles after the release. The code stays until cal_seq is reset again.
 
 The offset rows hold at the supply and temperature at which the calibration ran. The code is
 kept while they change, and the offset moves with them, so a move from the calibration point

@@ -123,3 +123,13 @@ def test_a_run_without_the_figure_fails(tmp_path):
     (tmp_path / "slow_cold_sample_1" / "run.log").write_text("offset_mv = 0.2\n")
     with pytest.raises(KeyError):
         datasheet.least_over_draws(tmp_path, "slow_cold", "decision_slack_ns")
+
+
+# the rows that the page marks as calibrated at the same supply and temperature
+def test_calibrated_rows_are_rows_of_the_configuration():
+    datasheet.check_calibrated_rows(datasheet.rows_of(datasheet.ROOT / "signoff" / "kettle_trim.toml"))
+
+
+def test_an_unknown_calibrated_row_fails():
+    with pytest.raises(ValueError, match="offset_trimmed"):
+        datasheet.check_calibrated_rows([{"name": "function"}])

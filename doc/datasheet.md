@@ -58,7 +58,7 @@ phi1 and S2 opens on phi1e exactly as in track, so its charge lands on x as it d
 hold. The park is released as phi2 rises, the OTA integrates for 4.8 us, and the comparator decides
 after phi2 falls, so the search trims the OTA's offset and S2's pedestal together. A bit is kept
 while the decision matches the sign. After the last bit the rounding unit (half a step) is added
-and done rises, 15 cycles after the release. The code stays until the next power-up.
+and done rises, 15 cycles after the release. The code stays until cal_seq is reset again.
 
 The offset rows hold at the supply and temperature at which the calibration ran. The code is
 kept while they change, and the offset moves with them, so a move from the calibration point
