@@ -79,9 +79,14 @@ run before it, on commit 5e42c30 (the cal bench at a truncation tolerance of 1 a
 model bench one simulation at a time, the trim bench one sweep a code), took 45.5 minutes and 237.8
 CPU-minutes. Summed from the run folders' times on b69ca0b, the cal bench's 27 runs took 156.8
 minutes (about 5.8 minutes each with the machine full), diode_loop's 27 runs 22.6, thd 17.6 and the
-model bench 21.0 of wall time with four of its simulations at a time. The cal bench alone is over
-the CPU budget at every setting that ran all of its draws, so the budget is not met; signoff/pending
-holds it as ci_time.
+model bench 21.0 of wall time with four of its simulations at a time.
+
+The same decks ran faster on an otherwise idle machine: the clean-clone runs of .ci/run on commits
+db7982d and 2aab41b took 16.7 minutes and 119.0 CPU-minutes, and 16.2 minutes and 114.8
+CPU-minutes (signoff's spec group 900 s and 867 s), measured the same way. Those two runs meet the
+budget, by 1.0 and 5.2 CPU-minutes; the b69ca0b run on the same decks took twice the CPU time, so
+the budget holds on a machine like this one when nothing else runs on it, and not with room to
+spare.
 
 ## Figures before and after
 
