@@ -38,7 +38,7 @@ as "on the schematic", because part of it is still a schematic. The open-loop ga
 the trim law run on the extracted core alone. Model figures come from kettle_trim/model.py, which
 the model bench fits at each corner to its own block simulations of the same netlists. Figures
 marked CI come from the sign-off run that `make test` starts, in the clean-clone run of .ci/run on
-commit 2aab41b (16.2 minutes on 8 cores and 114.8 CPU-minutes of user time, measured with `time`
+commit e4aba4e (19.3 minutes on 8 cores and 136.7 CPU-minutes of user time, measured with `time`
 around .ci/run; SIGNOFF PASS for both configurations), and the others from the runs named beside them.
 The commit after it changes only this README, the datasheet, the record of the sign-off
 simulations' time and signoff/pending.
@@ -80,8 +80,8 @@ Every binding row is met at every corner. Each figure after calibration holds at
 temperature at which the calibration ran; what a later move of either does, and how to calibrate
 again, is in the Kettle-Trim datasheet, Calibration. signoff/pending lists what is not met: the
 programmable-gain variant, which the specification names as later work and which is not built,
-and the 0.2 mV aim for the signed offset on the nominal draw, which the nominal draw misses at
-typical and slow_cold.
+the 0.2 mV aim for the signed offset on the nominal draw, which the nominal draw misses at
+typical and slow_cold, and the time of the sign-off run itself (below).
 
 The routed logic holds 1711 um2 of cells. The flow times it at the kit's Liberty corners,
 1.08 to 1.32 V, so its margin at 0.75 V is an estimate from the project's cell delays
@@ -107,15 +107,15 @@ reaches 19.7 mV at fast_hot as the output nears the rail. With AGND 10 mV above 
 mid-supply the offset after calibration stays at or below 0.82 mV. The model record (doc/model.md,
 64 draws) is from an earlier core and was not rerun.
 
-The sign-off run meets its budget of 30 minutes and 120 CPU-minutes with little to spare: 16.2
-minutes and 114.8 CPU-minutes on commit 2aab41b and 16.7 minutes and 119.0 CPU-minutes on commit
-db7982d, both on an otherwise idle 8-core machine and measured with `time` around .ci/run. The same
-decks took 32.1 minutes and 235.6 CPU-minutes on commit b69ca0b, so the margin depends on the
-machine. In the b69ca0b run the cal bench's 27 runs took most of it (doc/sim_time.md). The shorter settings that the record of the
-sign-off simulations' time describes (doc/sim_time.md) stopped about one cal run in 25 with
-timestep too small at a phase edge, so the cal bench runs at ngspice's own charge tolerance, the
-one setting under which all 27 ran whole; the cause of those stops is not found
-(doc/failures/timestep_agnd.md).
+The sign-off run is over its CPU budget. It took 19.3 minutes and 136.7 CPU-minutes on commit
+e4aba4e against 30 minutes and 120 CPU-minutes, measured with `time` around .ci/run on this 8-core
+machine. The same decks took 16.2 minutes and 114.8 CPU-minutes on commit 2aab41b, 16.7 and 119.0 on
+commit db7982d and 32.1 and 235.6 on commit b69ca0b, so the CPU time moves by a factor of two from
+run to run and meets the budget only on some. In the b69ca0b run the cal bench's 27 runs took most
+of it (doc/sim_time.md). The shorter settings that the record of the sign-off simulations' time
+describes stopped about one cal run in 25 with timestep too small at a phase edge, so the cal bench
+runs at ngspice's own charge tolerance, the one setting under which all 27 ran whole; the cause of
+those stops is not found (doc/failures/timestep_agnd.md).
 
 ## Planted faults
 
@@ -154,8 +154,8 @@ installs the pinned Debian packages and requirements.txt, then calls `make test`
 
 | Command | Wall time |
 |---|---|
-| `make test` | 16.2 minutes and 114.8 CPU-minutes of user time on 8 cores (clean-clone run of .ci/run on commit 2aab41b, measured with `time`) |
-| `make run` | 1.6 minutes on one core (clean clone of commit 2aab41b, after its CI run, measured with `time`) |
+| `make test` | 19.3 minutes and 136.7 CPU-minutes of user time on 8 cores (clean-clone run of .ci/run on commit e4aba4e, measured with `time`) |
+| `make run` | 2.1 minutes on one core (clean clone of commit e4aba4e, after its CI run, measured with `time`) |
 
 Other targets:
 

@@ -9,7 +9,7 @@ autozeroed. At power-up a successive-approximation search sets a 6-bit sign-magn
 trim that removes its offset at the supply and temperature where it runs, and the stage then keeps
 that code until it is calibrated again.
 
-Unless a section names another record, every figure on this page comes from the clean-clone run of .ci/run (make test) on commit 2aab41b, which took 16.2 minutes of wall time and 114.8 CPU-minutes of user time on 8 cores, measured with `time` around .ci/run. Rows marked "extracted core, other blocks schematic"
+Unless a section names another record, every figure on this page comes from the clean-clone run of .ci/run (make test) on commit e4aba4e, which took 19.3 minutes of wall time and 136.7 CPU-minutes of user time on 8 cores, measured with time around .ci/run. Rows marked "extracted core, other blocks schematic"
 simulate the drawn and extracted OTA core with the sampler, the phase driver and the comparator
 as schematics. Model figures come from kettle_trim/model.py, fitted at each corner to block
 simulations of the same netlists.

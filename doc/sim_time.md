@@ -81,12 +81,12 @@ CPU-minutes. Summed from the run folders' times on b69ca0b, the cal bench's 27 r
 minutes (about 5.8 minutes each with the machine full), diode_loop's 27 runs 22.6, thd 17.6 and the
 model bench 21.0 of wall time with four of its simulations at a time.
 
-The same decks ran faster on an otherwise idle machine: the clean-clone runs of .ci/run on commits
-db7982d and 2aab41b took 16.7 minutes and 119.0 CPU-minutes, and 16.2 minutes and 114.8
-CPU-minutes (signoff's spec group 900 s and 867 s), measured the same way. Those two runs meet the
-budget, by 1.0 and 5.2 CPU-minutes; the b69ca0b run on the same decks took twice the CPU time, so
-the budget holds on a machine like this one when nothing else runs on it, and not with room to
-spare.
+Three clean-clone runs of .ci/run on the decks of b69ca0b, measured the same way, took 16.7 minutes and
+119.0 CPU-minutes (commit db7982d), 16.2 and 114.8 (2aab41b) and 19.3 and 136.7 (e4aba4e), with
+signoff's spec group at 900, 867 and 1032 s. The CPU time thus moves by a factor of two between
+runs of the same decks on this machine, from 114.8 to 235.6 CPU-minutes; two of the four runs of these decks named
+here met the budget, by 5.2 and 1.0 CPU-minutes, and the budget is not met. signoff/pending holds
+it as ci_time.
 
 ## Figures before and after
 
